@@ -1,0 +1,45 @@
+# LUSIR build
+
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+SIGNOFF_CONFIGS := signoff/lusir.toml $(filter-out signoff/lusir.toml signoff/%.limits.toml,$(wildcard signoff/*.toml))
+
+# xschem can exit 1 with no netlist when several start at once or when HOME
+# has no .xschem folder, so cells are netlisted one at a time with undo kept
+# in memory. Without -r xschem closes stderr when it is not on a terminal,
+# and its errors are lost.
+XSCHEM := xschem -r -n -s -q -x --rcfile cells/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
+
+.PHONY: all netlist test signoff clean
+.NOTPARALLEL: all netlist
+.DELETE_ON_ERROR:
+
+all: netlist signoff
+
+# Netlists
+netlist: $(NETLISTS)
+
+build/xschem/%.spice: cells/%.sch cells/xschemrc
+	@mkdir -p $(@D) "$$HOME/.xschem"
+	@rm -f $@
+	$(XSCHEM) -o $(@D) -N $(@F) $< </dev/null
+	@test -s $@ || { echo "$@: xschem wrote no netlist" >&2; exit 1; }
+	@grep -Eq '^\.subckt $*( |$$)' $@ || { echo "$@: no .subckt $*" >&2; exit 1; }
+	@if grep 'IS MISSING' $@ >&2; then echo "$@: symbol not found" >&2; exit 1; fi
+	@if grep -v '^\*' $@ | grep -Ew 'net[0-9]+' >&2; then echo "$@: a device pin has no label on its end point" >&2; exit 1; fi
+
+# Tests
+test:
+	python3 -m pytest -q
+	$(MAKE) signoff
+
+# Signoff
+signoff:
+	@for config in $(SIGNOFF_CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit; \
+	done
+	@if [ -f signoff/pending ]; then cat signoff/pending; fi
+
+clean:
+	rm -rf build

@@ -1,0 +1,29 @@
+* LUSIR bench fixture
+
+* 50 ohm source at 290 K, coupling capacitor, gate resistance of M1
+rsource SRC SRCR 50 temp=16.85
+ccouple SRCR PIN 1u
+rgate PIN IN {rg}
+
+* gate resistance from the drawn fingers: 992 fingers of 16 um at L 0.5,
+* poly contacted at both ends with one contact each
+.param fingers=992 finger_w=16 finger_l=0.5
+.param rg={(sw_rp1*finger_w/(12*finger_l) + sw_rcp1/2)/fingers}
+
+* CAP return: metal estimate, bond, capacitor ESR, 10 uF
+rcapmetal CAP CAPB 0.025
+rbond CAPB CAPE 0.075
+resr CAPE CAPC 0.02
+cext CAPC 0 10u
+
+* reference current
+ibias 0 IBIAS 10u
+rbiaspar IBIAS 0 10meg
+
+* pins, each through 1 kohm from ENS and RANGES
+ren ENS EN 1k
+vrange RANGES 0 {range*vdd}
+rrange RANGES RANGE 1k
+
+* load
+cload OUT 0 5p

@@ -1,0 +1,39 @@
+LUSIR startup: supply ramp from 0 V in 10 us, bias lines and GB settling
+.param range=0
+.include $ROOT/benches/fixture.spice
+.include $ROOT/cells/lusir_amp.spice
+.include $ROOT/cells/lusir.spice
+
+* the ramp replaces the fixture's steady supply, and EN follows VDD
+.param ramp=10u
+vramp VDDR 0 pwl(0 0 {ramp} {vdd})
+vdd VDD VDDR 0
+ven ENS VDD 0
+vsrc SRC 0 dc 0
+xdut VDD 0 IN OUT CAP IBIAS EN RANGE lusir
+
+.control
+set num_threads=1
+save v(xdut.xamp.PS) v(xdut.xamp.PSC) v(xdut.xamp.PT) v(xdut.xamp.NS) v(xdut.xamp.N2) v(xdut.xamp.PG) v(xdut.xamp.xgatebias.GB)
+tran 0.2u 1.5m 0 1u uic
+let settle = 0
+foreach node PS PSC PT NS N2 PG xgatebias.GB
+  let wave = v(xdut.xamp.$node)
+  let final = wave[length(wave)-1]
+  let excess = abs(wave - final) - 0.02*abs(final)
+  let last_out = -1
+  meas tran last_out when excess=0 cross=last
+  if last_out < 0
+    echo "startup: $node never settled or the measure failed"
+    let settle = 1
+  end
+  if last_out > settle
+    let settle = last_out
+  end
+end
+if settle < 1
+  let settle_us = (settle - 10u)*1e6
+  print settle_us
+end
+.endc
+.end

@@ -1,0 +1,24 @@
+* LUSIR amplifier with its two loops open at port pairs
+.subckt lusir_amp VDD VSS IN OUT FB CAP IBIAS EN RANGE FVO FVI
+
+xbias IBIAS EN VDD VSS PS PSC PT NS N2 PG ENB lusir_bias
+xgatebias IN VDD VSS PS PSC PG N2 ENB FVO FVI lusir_gatebias
+xcore IN S D1 FB CAP RANGE VDD VSS lusir_core
+xstage1 S D1 X VDD VSS PS PSC PT NS EN lusir_stage1
+xstage2 X OUT VDD VSS N2 lusir_stage2
+
+* estimated wire loads, 0.2 fF/um of metal 2 to 3 over field
+cws S VSS 200f
+cwd D1 VSS 150f
+cwx X VSS 60f
+cwo OUT VSS 100f
+cwf FB VSS 60f
+cwc CAP VSS 100f
+cwi IN VSS 150f
+cwps PS VSS 80f
+cwpc PSC VSS 80f
+cwpt PT VSS 60f
+cwns NS VSS 80f
+cwn2 N2 VSS 40f
+cwpg PG VSS 60f
+.ends

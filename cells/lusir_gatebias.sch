@@ -1,0 +1,141 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -460 -40 0 0 {name=p1 lab=IN sim_pinnumber=1}
+C {devices/iopin.sym} -460 0 0 0 {name=p2 lab=VDD sim_pinnumber=2}
+C {devices/iopin.sym} -460 40 0 0 {name=p3 lab=VSS sim_pinnumber=3}
+C {devices/ipin.sym} -340 80 0 0 {name=p4 lab=PS sim_pinnumber=4}
+C {devices/ipin.sym} -340 120 0 0 {name=p5 lab=PSC sim_pinnumber=5}
+C {devices/ipin.sym} -340 160 0 0 {name=p6 lab=PG sim_pinnumber=6}
+C {devices/ipin.sym} -340 200 0 0 {name=p7 lab=N2 sim_pinnumber=7}
+C {devices/ipin.sym} -340 240 0 0 {name=p8 lab=ENB sim_pinnumber=8}
+C {devices/opin.sym} -460 280 0 0 {name=p9 lab=FVO sim_pinnumber=9}
+C {devices/ipin.sym} -340 320 0 0 {name=p10 lab=FVI sim_pinnumber=10}
+T {mid-rail reference} 60 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 0 0 0 {name=st W=20 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 120 30 0 1 {name=l_st_D lab=RT}
+C {devices/lab_pin.sym} 80 0 0 0 {name=l_st_G lab=PG}
+C {devices/lab_pin.sym} 120 -30 0 1 {name=l_st_S lab=VDD}
+C {devices/lab_pin.sym} 120 0 0 1 {name=l_st_B lab=VDD}
+T {switched off with
+the bias lines} 220 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 120 200 2 0 {name=rt W=1 L=300 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 120 170 0 1 {name=l_rt_M lab=RT}
+C {devices/lab_pin.sym} 120 230 0 1 {name=l_rt_P lab=VREF}
+C {devices/lab_pin.sym} 140 200 0 1 {name=l_rt_B lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 120 360 2 0 {name=rb W=1 L=300 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 120 330 0 1 {name=l_rb_M lab=VREF}
+C {devices/lab_pin.sym} 120 390 0 1 {name=l_rb_P lab=RBT}
+C {devices/lab_pin.sym} 140 360 0 1 {name=l_rb_B lab=VSS}
+T {mid-rail divider} 220 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 560 0 0 {name=sb W=20 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 120 530 0 1 {name=l_sb_D lab=RBT}
+C {devices/lab_pin.sym} 80 560 0 0 {name=l_sb_G lab=N2}
+C {devices/lab_pin.sym} 120 590 0 1 {name=l_sb_S lab=VSS}
+C {devices/lab_pin.sym} 120 560 0 1 {name=l_sb_B lab=VSS}
+T {switched off with
+the bias lines} 220 540 0 0 0.2 0.2 {}
+T {replica of M1} 520 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 0 0 0 {name=ra W=10 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 580 30 0 1 {name=l_ra_D lab=RA}
+C {devices/lab_pin.sym} 540 0 0 0 {name=l_ra_G lab=PS}
+C {devices/lab_pin.sym} 580 -30 0 1 {name=l_ra_S lab=VDD}
+C {devices/lab_pin.sym} 580 0 0 1 {name=l_ra_B lab=VDD}
+T {one S-source unit} 680 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 200 0 0 {name=rc W=10 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 580 230 0 1 {name=l_rc_D lab=FVO}
+C {devices/lab_pin.sym} 540 200 0 0 {name=l_rc_G lab=PSC}
+C {devices/lab_pin.sym} 580 170 0 1 {name=l_rc_S lab=RA}
+C {devices/lab_pin.sym} 580 200 0 1 {name=l_rc_B lab=VDD}
+T {its cascode} 680 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 400 0 0 {name=r1 W=160 L=0.5 nf=10 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 580 430 0 1 {name=l_r1_D lab=RD}
+C {devices/lab_pin.sym} 540 400 0 0 {name=l_r1_G lab=GB}
+C {devices/lab_pin.sym} 580 370 0 1 {name=l_r1_S lab=FVO}
+C {devices/lab_pin.sym} 580 400 0 1 {name=l_r1_B lab=FVO}
+T {10 of M1's 16 um fingers,
+at M1's current density} 680 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 600 0 0 {name=rd W=10 L=1 nf=1 mult=8 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 580 570 0 1 {name=l_rd_D lab=RD}
+C {devices/lab_pin.sym} 540 600 0 0 {name=l_rd_G lab=RD}
+C {devices/lab_pin.sym} 580 630 0 1 {name=l_rd_S lab=VSS}
+C {devices/lab_pin.sym} 580 600 0 1 {name=l_rd_B lab=VSS}
+T {drain near D1, so the
+replica's V_SD matches M1's} 680 580 0 0 0.2 0.2 {}
+T {error amplifier} 980 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1020 0 0 0 {name=t W=4 L=1 nf=1 mult=2 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1040 30 0 1 {name=l_t_D lab=TAIL}
+C {devices/lab_pin.sym} 1000 0 0 0 {name=l_t_G lab=PG}
+C {devices/lab_pin.sym} 1040 -30 0 1 {name=l_t_S lab=VDD}
+C {devices/lab_pin.sym} 1040 0 0 1 {name=l_t_B lab=VDD}
+T {20 uA tail} 1140 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1020 200 0 0 {name=i1 W=10 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1040 230 0 1 {name=l_i1_D lab=DA}
+C {devices/lab_pin.sym} 1000 200 0 0 {name=l_i1_G lab=VREF}
+C {devices/lab_pin.sym} 1040 170 0 1 {name=l_i1_S lab=TAIL}
+C {devices/lab_pin.sym} 1040 200 0 1 {name=l_i1_B lab=TAIL}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 200 0 0 {name=i2 W=10 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1460 230 0 1 {name=l_i2_D lab=E}
+C {devices/lab_pin.sym} 1420 200 0 0 {name=l_i2_G lab=FVI}
+C {devices/lab_pin.sym} 1460 170 0 1 {name=l_i2_S lab=TAIL}
+C {devices/lab_pin.sym} 1460 200 0 1 {name=l_i2_B lab=TAIL}
+T {input pair} 1140 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 400 0 0 {name=l1 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1040 370 0 1 {name=l_l1_D lab=DA}
+C {devices/lab_pin.sym} 1000 400 0 0 {name=l_l1_G lab=DA}
+C {devices/lab_pin.sym} 1040 430 0 1 {name=l_l1_S lab=VSS}
+C {devices/lab_pin.sym} 1040 400 0 1 {name=l_l1_B lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 400 0 0 {name=l2 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1460 370 0 1 {name=l_l2_D lab=E}
+C {devices/lab_pin.sym} 1420 400 0 0 {name=l_l2_G lab=DA}
+C {devices/lab_pin.sym} 1460 430 0 1 {name=l_l2_S lab=VSS}
+C {devices/lab_pin.sym} 1460 400 0 1 {name=l_l2_B lab=VSS}
+T {mirror load} 1140 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 600 0 0 {name=ce model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1460 570 0 1 {name=l_ce_c0 lab=E}
+C {devices/lab_pin.sym} 1460 630 0 1 {name=l_ce_c1 lab=VSS}
+T {pole at E} 1560 580 0 0 0.2 0.2 {}
+T {flipped voltage follower} 1860 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 0 0 0 {name=ib W=4 L=1 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1920 30 0 1 {name=l_ib_D lab=F}
+C {devices/lab_pin.sym} 1880 0 0 0 {name=l_ib_G lab=PG}
+C {devices/lab_pin.sym} 1920 -30 0 1 {name=l_ib_S lab=VDD}
+C {devices/lab_pin.sym} 1920 0 0 1 {name=l_ib_B lab=VDD}
+T {follower bias, 40 uA: GB must source the R_B
+current (up to 26 uA) while the coupling capacitor charges} 2020 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 200 0 0 {name=fa W=20 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1920 170 0 1 {name=l_fa_D lab=F}
+C {devices/lab_pin.sym} 1880 200 0 0 {name=l_fa_G lab=E}
+C {devices/lab_pin.sym} 1920 230 0 1 {name=l_fa_S lab=GB}
+C {devices/lab_pin.sym} 1920 200 0 1 {name=l_fa_B lab=VSS}
+T {keeps GB low-impedance} 2020 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 400 0 0 {name=fb W=10 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1920 370 0 1 {name=l_fb_D lab=GB}
+C {devices/lab_pin.sym} 1880 400 0 0 {name=l_fb_G lab=F}
+C {devices/lab_pin.sym} 1920 430 0 1 {name=l_fb_S lab=VSS}
+C {devices/lab_pin.sym} 1920 400 0 1 {name=l_fb_B lab=VSS}
+T {GB sinks through here
+and reaches 0.1 V} 2020 380 0 0 0.2 0.2 {}
+T {off state} 2320 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2360 0 0 0 {name=oe W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2380 -30 0 1 {name=l_oe_D lab=E}
+C {devices/lab_pin.sym} 2340 0 0 0 {name=l_oe_G lab=ENB}
+C {devices/lab_pin.sym} 2380 30 0 1 {name=l_oe_S lab=VSS}
+C {devices/lab_pin.sym} 2380 0 0 1 {name=l_oe_B lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2360 200 0 0 {name=of W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2380 170 0 1 {name=l_of_D lab=F}
+C {devices/lab_pin.sym} 2340 200 0 0 {name=l_of_G lab=ENB}
+C {devices/lab_pin.sym} 2380 230 0 1 {name=l_of_S lab=VSS}
+C {devices/lab_pin.sym} 2380 200 0 1 {name=l_of_B lab=VSS}
+T {hold E and F low
+when disabled} 2480 80 0 0 0.2 0.2 {}
+T {gate feed} 2320 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2380 400 2 0 {name=rg W=1 L=60 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2380 370 0 1 {name=l_rg_M lab=GB}
+C {devices/lab_pin.sym} 2380 430 0 1 {name=l_rg_P lab=IN}
+C {devices/lab_pin.sym} 2400 400 0 1 {name=l_rg_B lab=VSS}
+T {R_B, about 20 kohm,
+to M1's gate} 2480 380 0 0 0.2 0.2 {}

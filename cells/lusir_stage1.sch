@@ -1,0 +1,76 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -460 -40 0 0 {name=p1 lab=S sim_pinnumber=1}
+C {devices/iopin.sym} -460 0 0 0 {name=p2 lab=D1 sim_pinnumber=2}
+C {devices/opin.sym} -460 40 0 0 {name=p3 lab=X sim_pinnumber=3}
+C {devices/iopin.sym} -460 80 0 0 {name=p4 lab=VDD sim_pinnumber=4}
+C {devices/iopin.sym} -460 120 0 0 {name=p5 lab=VSS sim_pinnumber=5}
+C {devices/ipin.sym} -340 160 0 0 {name=p6 lab=PS sim_pinnumber=6}
+C {devices/ipin.sym} -340 200 0 0 {name=p7 lab=PSC sim_pinnumber=7}
+C {devices/ipin.sym} -340 240 0 0 {name=p8 lab=PT sim_pinnumber=8}
+C {devices/ipin.sym} -340 280 0 0 {name=p9 lab=NS sim_pinnumber=9}
+C {devices/ipin.sym} -340 320 0 0 {name=p10 lab=EN sim_pinnumber=10}
+T {S source} 60 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 0 0 0 {name=ms W=10 L=1 nf=1 mult=100 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 120 30 0 1 {name=l_ms_D lab=A}
+C {devices/lab_pin.sym} 80 0 0 0 {name=l_ms_G lab=PS}
+C {devices/lab_pin.sym} 120 -30 0 1 {name=l_ms_S lab=VDD}
+C {devices/lab_pin.sym} 120 0 0 1 {name=l_ms_B lab=VDD}
+T {100 units of 25 uA} 220 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 200 0 0 {name=msc W=10 L=0.5 nf=1 mult=100 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 120 230 0 1 {name=l_msc_D lab=S}
+C {devices/lab_pin.sym} 80 200 0 0 {name=l_msc_G lab=PSC}
+C {devices/lab_pin.sym} 120 170 0 1 {name=l_msc_S lab=A}
+C {devices/lab_pin.sym} 120 200 0 1 {name=l_msc_B lab=VDD}
+T {cascode, one per unit} 220 180 0 0 0.2 0.2 {}
+T {cascode gate follower} 520 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 0 0 0 {name=mfs W=10 L=1 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 580 30 0 1 {name=l_mfs_D lab=NCL}
+C {devices/lab_pin.sym} 540 0 0 0 {name=l_mfs_G lab=PS}
+C {devices/lab_pin.sym} 580 -30 0 1 {name=l_mfs_S lab=VDD}
+C {devices/lab_pin.sym} 580 0 0 1 {name=l_mfs_B lab=VDD}
+T {four S-source units, 100 uA, so the
+follower's low output impedance keeps
+noise off NCL} 680 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 200 0 0 {name=mf W=20 L=1 nf=1 mult=8 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 580 230 0 1 {name=l_mf_D lab=VSS}
+C {devices/lab_pin.sym} 540 200 0 0 {name=l_mf_G lab=S}
+C {devices/lab_pin.sym} 580 170 0 1 {name=l_mf_S lab=NCL}
+C {devices/lab_pin.sym} 580 200 0 1 {name=l_mf_B lab=NCL}
+T {NCL follows S, so M1's V_SD
+holds while S carries the signal} 680 180 0 0 0.2 0.2 {}
+T {fold} 980 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1020 0 0 0 {name=mt W=10 L=4 nf=1 mult=50 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1040 30 0 1 {name=l_mt_D lab=X}
+C {devices/lab_pin.sym} 1000 0 0 0 {name=l_mt_G lab=PT}
+C {devices/lab_pin.sym} 1040 -30 0 1 {name=l_mt_S lab=VDD}
+C {devices/lab_pin.sym} 1040 0 0 1 {name=l_mt_B lab=VDD}
+T {top source, 50 units of 7.5 uA;
+L 4 for output resistance at X} 1140 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 200 0 0 {name=mc W=10 L=3 nf=1 mult=36 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1040 170 0 1 {name=l_mc_D lab=X}
+C {devices/lab_pin.sym} 1000 200 0 0 {name=l_mc_G lab=NCL}
+C {devices/lab_pin.sym} 1040 230 0 1 {name=l_mc_S lab=D1}
+C {devices/lab_pin.sym} 1040 200 0 1 {name=l_mc_B lab=VSS}
+T {W/L sets V_GS, hence M1's V_SD near 0.35 V;
+L 3 keeps its flicker low} 1140 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 400 0 0 {name=mk W=15 L=12 nf=1 mult=100 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1040 370 0 1 {name=l_mk_D lab=D1}
+C {devices/lab_pin.sym} 1000 400 0 0 {name=l_mk_G lab=NS}
+C {devices/lab_pin.sym} 1040 430 0 1 {name=l_mk_S lab=VSS}
+C {devices/lab_pin.sym} 1040 400 0 1 {name=l_mk_B lab=VSS}
+T {25 x the bias reference, I_S + I_TOP;
+9000 um2 of gate, because its flicker
+reaches the input as i/gm1} 1140 380 0 0 0.2 0.2 {}
+T {off state} 1440 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1480 0 0 0 {name=mx W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 30 0 1 {name=l_mx_D lab=X}
+C {devices/lab_pin.sym} 1460 0 0 0 {name=l_mx_G lab=EN}
+C {devices/lab_pin.sym} 1500 -30 0 1 {name=l_mx_S lab=VDD}
+C {devices/lab_pin.sym} 1500 0 0 1 {name=l_mx_B lab=VDD}
+T {holds the driver off
+when disabled} 1600 -20 0 0 0.2 0.2 {}
