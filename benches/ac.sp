@@ -24,6 +24,9 @@ print gain46_db bw46_khz
 
 alterparam range=1
 reset
+op
+let out_offset_mv = (v(out) - v(xdut.xamp.S))*1000
+print out_offset_mv
 ac dec 40 1k 100meg
 let gain = db(v(out)/v(pin))
 meas ac gain60_db find gain at=100k

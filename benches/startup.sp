@@ -1,5 +1,5 @@
 LUSIR startup: supply ramp from 0 V in 10 us, bias lines and GB settling
-.param range=0
+.param range=1
 .include $ROOT/benches/fixture.spice
 .include $ROOT/cells/lusir_amp.spice
 .include $ROOT/cells/lusir.spice
@@ -14,7 +14,7 @@ xdut VDD 0 IN OUT CAP IBIAS EN RANGE lusir
 
 .control
 set num_threads=1
-save v(xdut.xamp.PS) v(xdut.xamp.PSC) v(xdut.xamp.PT) v(xdut.xamp.NS) v(xdut.xamp.N2) v(xdut.xamp.PG) v(xdut.xamp.xgatebias.GB)
+save v(xdut.xamp.xcore.B) v(xdut.xamp.S) v(xdut.xamp.xcore.NW) v(xdut.xamp.xcore.PW) v(xdut.xamp.PS) v(xdut.xamp.PSC) v(xdut.xamp.PT) v(xdut.xamp.NS) v(xdut.xamp.N2) v(xdut.xamp.PG) v(xdut.xamp.xgatebias.GB)
 tran 0.2u 1.5m 0 1u uic
 let settle = 0
 foreach node PS PSC PT NS N2 PG xgatebias.GB
@@ -31,6 +31,15 @@ foreach node PS PSC PT NS N2 PG xgatebias.GB
     let settle = last_out
   end
 end
+* off range switch in the 60 dB range, from a cold start with CAP at 0 V
+let b = v(xdut.xamp.xcore.B)
+let s = v(xdut.xamp.S)
+let nw = v(xdut.xamp.xcore.NW)
+let pw = v(xdut.xamp.xcore.PW)
+let forward = max(max(b - nw, s - nw), max(pw - b, pw - s))
+let switch_forward_mv = vecmax(forward)*1000
+print switch_forward_mv
+
 if settle < 1
   let settle_us = (settle - 10u)*1e6
   print settle_us

@@ -1,8 +1,8 @@
 * LUSIR amplifier with its two loops open at port pairs
 .subckt lusir_amp VDD VSS IN OUT FB CAP IBIAS EN RANGE FVO FVI
 
-xbias IBIAS EN VDD VSS PS PSC PT NS N2 PG ENB lusir_bias
-xgatebias IN VDD VSS PS PSC PG N2 ENB FVO FVI lusir_gatebias
+xbias IBIAS EN VDD VSS PS PSC PT NS N2 PG ENB VREF lusir_bias
+xgatebias IN VDD VSS PS PSC PG N2 ENB FVO FVI VREF lusir_gatebias
 xcore IN S D1 FB CAP RANGE VDD VSS lusir_core
 xstage1 S D1 X VDD VSS PS PSC PT NS EN lusir_stage1
 xstage2 X OUT VDD VSS N2 lusir_stage2
@@ -21,4 +21,5 @@ cwpt PT VSS 60f
 cwns NS VSS 80f
 cwn2 N2 VSS 40f
 cwpg PG VSS 60f
+cwvref VREF VSS 40f
 .ends

@@ -15,6 +15,7 @@ C {devices/opin.sym} -300 -820 0 0 {name=p8 lab=NS sim_pinnumber=8}
 C {devices/opin.sym} -300 -780 0 0 {name=p9 lab=N2 sim_pinnumber=9}
 C {devices/opin.sym} -300 -740 0 0 {name=p10 lab=PG sim_pinnumber=10}
 C {devices/opin.sym} -300 -700 0 0 {name=p11 lab=ENB sim_pinnumber=11}
+C {devices/ipin.sym} -300 -660 0 0 {name=p12 lab=VREF sim_pinnumber=12}
 T {reference diode and mirror legs, 2.5 uA per unit, L 4 against flicker} 0 -1190 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 60 -1100 0 0 {name=r0 W=8 L=4 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 80 -1130 0 1 {name=l1 lab=IBIAS}
@@ -57,7 +58,7 @@ C {devices/lab_pin.sym} 80 -660 0 1 {name=l25 lab=PSR}
 C {devices/lab_pin.sym} 80 -720 0 1 {name=l26 lab=PA}
 C {devices/lab_pin.sym} 80 -690 0 1 {name=l27 lab=VDD}
 C {devices/lab_pin.sym} 40 -690 0 0 {name=l28 lab=PSC}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 280 -800 0 0 {name=psc W=1 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 280 -800 0 0 {name=psc W=4 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 300 -770 0 1 {name=l29 lab=PSC}
 C {devices/lab_pin.sym} 300 -830 0 1 {name=l30 lab=VDD}
 C {devices/lab_pin.sym} 300 -800 0 1 {name=l31 lab=VDD}
@@ -75,21 +76,6 @@ C {devices/lab_pin.sym} 780 -770 0 1 {name=l37 lab=PTR}
 C {devices/lab_pin.sym} 780 -830 0 1 {name=l38 lab=VDD}
 C {devices/lab_pin.sym} 780 -800 0 1 {name=l39 lab=VDD}
 C {devices/lab_pin.sym} 740 -800 0 0 {name=l40 lab=PTR}
-T {cascode gate for the sink reference:} 0 -560 0 0 0.25 0.25 {}
-T {D1 level on a resistor, trimmed in simulation for zero output offset at tt} 0 -540 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 60 -450 0 0 {name=pnc W=4 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 80 -420 0 1 {name=l41 lab=NC}
-C {devices/lab_pin.sym} 80 -480 0 1 {name=l42 lab=VDD}
-C {devices/lab_pin.sym} 80 -450 0 1 {name=l43 lab=VDD}
-C {devices/lab_pin.sym} 40 -450 0 0 {name=l44 lab=PG}
-C {sky130_fd_pr/nfet_01v8.sym} 60 -340 0 0 {name=nc W=10 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 80 -370 0 1 {name=l45 lab=NC}
-C {devices/lab_pin.sym} 80 -310 0 1 {name=l46 lab=NCS}
-C {devices/lab_pin.sym} 80 -340 0 1 {name=l47 lab=VSS}
-C {devices/lab_pin.sym} 40 -340 0 0 {name=l48 lab=NC}
-C {sky130_fd_pr/res_high_po.sym} 280 -340 2 1 {name=rnc W=1 L=172 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 280 -370 0 1 {name=l49 lab=NCS}
-C {devices/lab_pin.sym} 280 -310 0 1 {name=l50 lab=VSS}
 C {devices/lab_pin.sym} 260 -340 0 0 {name=l51 lab=VSS}
 T {stage-2 sink line, 20 uA} 460 -540 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 540 -450 0 0 {name=pn2 W=4 L=1 nf=1 mult=2 model=pfet_01v8_lvt spiceprefix=X}
@@ -102,7 +88,7 @@ C {devices/lab_pin.sym} 560 -370 0 1 {name=l56 lab=N2}
 C {devices/lab_pin.sym} 560 -310 0 1 {name=l57 lab=VSS}
 C {devices/lab_pin.sym} 560 -340 0 1 {name=l58 lab=VSS}
 C {devices/lab_pin.sym} 520 -340 0 0 {name=l59 lab=N2}
-T {sink reference: replicas of I_S (4 units) and I_TOP (2 units) into 4 sink units; the replicas take the unfiltered lines, equal to PS and PT at DC, so NSR settles with the mirrors and only the NS filter stands in the start-up} 0 -190 0 0 0.25 0.25 {}
+T {sink reference: replicas of I_S (4 units) and I_TOP (2 units) into 4 sink units; its cascode gate NCR copies stage 1's NCL from VREF, so KB sits at D1 at every corner; the replicas take the unfiltered lines, equal to PS and PT at DC, so NSR settles with the mirrors and only the NS filter stands in the start-up} 0 -190 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 60 -100 0 0 {name=ks1 W=10 L=1 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 80 -70 0 1 {name=l60 lab=KA}
 C {devices/lab_pin.sym} 80 -130 0 1 {name=l61 lab=VDD}
@@ -118,12 +104,12 @@ C {devices/lab_pin.sym} 300 -70 0 1 {name=l68 lab=NSR}
 C {devices/lab_pin.sym} 300 -130 0 1 {name=l69 lab=VDD}
 C {devices/lab_pin.sym} 300 -100 0 1 {name=l70 lab=VDD}
 C {devices/lab_pin.sym} 260 -100 0 0 {name=l71 lab=PTR}
-C {sky130_fd_pr/nfet_01v8.sym} 500 -100 0 0 {name=kc W=10 L=3 nf=1 mult=18 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -100 0 0 {name=kc W=10 L=3 nf=1 mult=11 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 -130 0 1 {name=l72 lab=NSR}
 C {devices/lab_pin.sym} 520 -70 0 1 {name=l73 lab=KB}
 C {devices/lab_pin.sym} 520 -100 0 1 {name=l74 lab=VSS}
-C {devices/lab_pin.sym} 480 -100 0 0 {name=l75 lab=NC}
-C {sky130_fd_pr/nfet_01v8.sym} 500 10 0 0 {name=kk W=15 L=12 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 480 -100 0 0 {name=l75 lab=NCR}
+C {sky130_fd_pr/nfet_01v8.sym} 500 10 0 0 {name=kk W=18 L=12 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 -20 0 1 {name=l76 lab=KB}
 C {devices/lab_pin.sym} 520 40 0 1 {name=l77 lab=VSS}
 C {devices/lab_pin.sym} 520 10 0 1 {name=l78 lab=VSS}
@@ -183,11 +169,6 @@ C {devices/lab_pin.sym} 520 820 0 1 {name=l117 lab=NS}
 C {devices/lab_pin.sym} 520 880 0 1 {name=l118 lab=VSS}
 C {devices/lab_pin.sym} 520 850 0 1 {name=l119 lab=VSS}
 C {devices/lab_pin.sym} 480 850 0 0 {name=l120 lab=ENB}
-C {sky130_fd_pr/nfet_01v8.sym} 720 850 0 0 {name=o4 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 740 820 0 1 {name=l121 lab=NC}
-C {devices/lab_pin.sym} 740 880 0 1 {name=l122 lab=VSS}
-C {devices/lab_pin.sym} 740 850 0 1 {name=l123 lab=VSS}
-C {devices/lab_pin.sym} 700 850 0 0 {name=l124 lab=ENB}
 C {sky130_fd_pr/nfet_01v8.sym} 940 850 0 0 {name=o5 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 960 820 0 1 {name=l125 lab=N2}
 C {devices/lab_pin.sym} 960 880 0 1 {name=l126 lab=VSS}
@@ -223,3 +204,14 @@ C {devices/lab_pin.sym} 1180 1030 0 1 {name=l149 lab=PG}
 C {devices/lab_pin.sym} 1180 970 0 1 {name=l150 lab=VDD}
 C {devices/lab_pin.sym} 1180 1000 0 1 {name=l151 lab=VDD}
 C {devices/lab_pin.sym} 1140 1000 0 0 {name=l152 lab=EN}
+T {NCL replica: one S unit into 8 follower units, the density of stage 1's follower} 0 -560 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 60 -450 0 0 {name=rfs W=10 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 80 -420 0 1 {name=l200 lab=NCR}
+C {devices/lab_pin.sym} 80 -480 0 1 {name=l201 lab=VDD}
+C {devices/lab_pin.sym} 80 -450 0 1 {name=l202 lab=VDD}
+C {devices/lab_pin.sym} 40 -450 0 0 {name=l203 lab=PSR}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 60 -340 0 0 {name=rf W=20 L=1 nf=1 mult=8 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 80 -310 0 1 {name=l204 lab=VSS}
+C {devices/lab_pin.sym} 80 -370 0 1 {name=l205 lab=NCR}
+C {devices/lab_pin.sym} 80 -340 0 1 {name=l206 lab=NCR}
+C {devices/lab_pin.sym} 40 -340 0 0 {name=l207 lab=VREF}

@@ -14,6 +14,7 @@ C {devices/ipin.sym} -340 200 0 0 {name=p7 lab=N2 sim_pinnumber=7}
 C {devices/ipin.sym} -340 240 0 0 {name=p8 lab=ENB sim_pinnumber=8}
 C {devices/opin.sym} -460 280 0 0 {name=p9 lab=FVO sim_pinnumber=9}
 C {devices/ipin.sym} -340 320 0 0 {name=p10 lab=FVI sim_pinnumber=10}
+C {devices/opin.sym} -340 360 0 0 {name=p11 lab=VREF sim_pinnumber=11}
 T {mid-rail reference} 60 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 0 0 0 {name=st W=20 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 30 0 1 {name=l_st_D lab=RT}

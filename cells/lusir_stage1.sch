@@ -36,7 +36,7 @@ C {devices/lab_pin.sym} 580 0 0 1 {name=l_mfs_B lab=VDD}
 T {four S-source units, 100 uA, so the
 follower's low output impedance keeps
 noise off NCL} 680 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 200 0 0 {name=mf W=20 L=1 nf=1 mult=8 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 200 0 0 {name=mf W=20 L=1 nf=1 mult=32 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 580 230 0 1 {name=l_mf_D lab=VSS}
 C {devices/lab_pin.sym} 540 200 0 0 {name=l_mf_G lab=S}
 C {devices/lab_pin.sym} 580 170 0 1 {name=l_mf_S lab=NCL}
@@ -58,7 +58,7 @@ C {devices/lab_pin.sym} 1040 230 0 1 {name=l_mc_S lab=D1}
 C {devices/lab_pin.sym} 1040 200 0 1 {name=l_mc_B lab=VSS}
 T {W/L sets V_GS, hence M1's V_SD near 0.35 V;
 L 3 keeps its flicker low} 1140 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1020 400 0 0 {name=mk W=15 L=12 nf=1 mult=100 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 400 0 0 {name=mk W=18 L=12 nf=1 mult=100 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 370 0 1 {name=l_mk_D lab=D1}
 C {devices/lab_pin.sym} 1000 400 0 0 {name=l_mk_G lab=NS}
 C {devices/lab_pin.sym} 1040 430 0 1 {name=l_mk_S lab=VSS}

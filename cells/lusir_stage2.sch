@@ -18,7 +18,7 @@ C {devices/opin.sym} -320 -380 0 0 {name=p2 lab=OUT sim_pinnumber=2}
 C {devices/iopin.sym} -320 -340 0 0 {name=p3 lab=VDD sim_pinnumber=3}
 C {devices/iopin.sym} -320 -300 0 0 {name=p4 lab=VSS sim_pinnumber=4}
 C {devices/ipin.sym} -320 -260 0 0 {name=p5 lab=N2 sim_pinnumber=5}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -380 0 0 {name=MD W=20 L=1 nf=1 mult=60 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -380 0 0 {name=MD W=20 L=1 nf=1 mult=120 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -180 0 0 {name=MK W=10 L=2 nf=1 mult=75 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/res_generic_po.sym} 600 -380 2 0 {name=RZ W=2 L=4 mult=1 model=res_generic_po spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -180 0 0 {name=CC W=39 L=39 MF=1 model=cap_mim_m3_1 spiceprefix=X}
