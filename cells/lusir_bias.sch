@@ -48,7 +48,7 @@ C {devices/lab_pin.sym} 960 -1100 0 1 {name=l19 lab=VSS}
 C {devices/lab_pin.sym} 920 -1100 0 0 {name=l20 lab=IBIAS}
 T {PG line leg} 900 -1055 0 0 0.2 0.2 {}
 T {S source reference, one unit in a low-voltage cascode} 0 -890 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 60 -800 0 0 {name=ps1 W=10 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 60 -800 0 0 {name=ps1 W=30 L=3 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 80 -770 0 1 {name=l21 lab=PA}
 C {devices/lab_pin.sym} 80 -830 0 1 {name=l22 lab=VDD}
 C {devices/lab_pin.sym} 80 -800 0 1 {name=l23 lab=VDD}
@@ -89,7 +89,7 @@ C {devices/lab_pin.sym} 560 -310 0 1 {name=l57 lab=VSS}
 C {devices/lab_pin.sym} 560 -340 0 1 {name=l58 lab=VSS}
 C {devices/lab_pin.sym} 520 -340 0 0 {name=l59 lab=N2}
 T {sink reference: replicas of I_S (4 units) and I_TOP (2 units) into 4 sink units; its cascode gate NCR copies stage 1's NCL from VREF, so KB sits at D1 at every corner; the replicas take the unfiltered lines, equal to PS and PT at DC, so NSR settles with the mirrors and only the NS filter stands in the start-up} 0 -190 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 60 -100 0 0 {name=ks1 W=10 L=1 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 60 -100 0 0 {name=ks1 W=30 L=3 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 80 -70 0 1 {name=l60 lab=KA}
 C {devices/lab_pin.sym} 80 -130 0 1 {name=l61 lab=VDD}
 C {devices/lab_pin.sym} 80 -100 0 1 {name=l62 lab=VDD}
@@ -109,7 +109,7 @@ C {devices/lab_pin.sym} 520 -130 0 1 {name=l72 lab=NSR}
 C {devices/lab_pin.sym} 520 -70 0 1 {name=l73 lab=KB}
 C {devices/lab_pin.sym} 520 -100 0 1 {name=l74 lab=VSS}
 C {devices/lab_pin.sym} 480 -100 0 0 {name=l75 lab=NCR}
-C {sky130_fd_pr/nfet_01v8.sym} 500 10 0 0 {name=kk W=18 L=12 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 10 0 0 {name=kk W=30 L=12 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 -20 0 1 {name=l76 lab=KB}
 C {devices/lab_pin.sym} 520 40 0 1 {name=l77 lab=VSS}
 C {devices/lab_pin.sym} 520 10 0 1 {name=l78 lab=VSS}
@@ -133,7 +133,7 @@ C {devices/lab_pin.sym} 740 280 0 1 {name=l90 lab=VDD}
 C {devices/lab_pin.sym} 740 220 0 1 {name=l91 lab=VDD}
 C {devices/lab_pin.sym} 740 250 0 1 {name=l92 lab=VDD}
 C {devices/lab_pin.sym} 700 250 0 0 {name=l93 lab=PT}
-C {sky130_fd_pr/res_high_po.sym} 940 250 2 1 {name=fns W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 940 250 2 1 {name=fns W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 940 220 0 1 {name=l94 lab=NSR}
 C {devices/lab_pin.sym} 940 280 0 1 {name=l95 lab=NS}
 C {devices/lab_pin.sym} 920 250 0 0 {name=l96 lab=VSS}
@@ -205,12 +205,12 @@ C {devices/lab_pin.sym} 1180 970 0 1 {name=l150 lab=VDD}
 C {devices/lab_pin.sym} 1180 1000 0 1 {name=l151 lab=VDD}
 C {devices/lab_pin.sym} 1140 1000 0 0 {name=l152 lab=EN}
 T {NCL replica: one S unit into 8 follower units, the density of stage 1's follower} 0 -560 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 60 -450 0 0 {name=rfs W=10 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 60 -450 0 0 {name=rfs W=30 L=3 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 80 -420 0 1 {name=l200 lab=NCR}
 C {devices/lab_pin.sym} 80 -480 0 1 {name=l201 lab=VDD}
 C {devices/lab_pin.sym} 80 -450 0 1 {name=l202 lab=VDD}
 C {devices/lab_pin.sym} 40 -450 0 0 {name=l203 lab=PSR}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 60 -340 0 0 {name=rf W=20 L=1 nf=1 mult=8 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 60 -340 0 0 {name=rf W=20 L=1 nf=1 mult=16 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 80 -310 0 1 {name=l204 lab=VSS}
 C {devices/lab_pin.sym} 80 -370 0 1 {name=l205 lab=NCR}
 C {devices/lab_pin.sym} 80 -340 0 1 {name=l206 lab=NCR}

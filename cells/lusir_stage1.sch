@@ -15,7 +15,7 @@ C {devices/ipin.sym} -340 240 0 0 {name=p8 lab=PT sim_pinnumber=8}
 C {devices/ipin.sym} -340 280 0 0 {name=p9 lab=NS sim_pinnumber=9}
 C {devices/ipin.sym} -340 320 0 0 {name=p10 lab=EN sim_pinnumber=10}
 T {S source} 60 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 0 0 0 {name=ms W=10 L=1 nf=1 mult=100 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 0 0 0 {name=ms W=30 L=3 nf=1 mult=100 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 30 0 1 {name=l_ms_D lab=A}
 C {devices/lab_pin.sym} 80 0 0 0 {name=l_ms_G lab=PS}
 C {devices/lab_pin.sym} 120 -30 0 1 {name=l_ms_S lab=VDD}
@@ -28,7 +28,7 @@ C {devices/lab_pin.sym} 120 170 0 1 {name=l_msc_S lab=A}
 C {devices/lab_pin.sym} 120 200 0 1 {name=l_msc_B lab=VDD}
 T {cascode, one per unit} 220 180 0 0 0.2 0.2 {}
 T {cascode gate follower} 520 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 0 0 0 {name=mfs W=10 L=1 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 0 0 0 {name=mfs W=30 L=3 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 580 30 0 1 {name=l_mfs_D lab=NCL}
 C {devices/lab_pin.sym} 540 0 0 0 {name=l_mfs_G lab=PS}
 C {devices/lab_pin.sym} 580 -30 0 1 {name=l_mfs_S lab=VDD}
@@ -36,7 +36,7 @@ C {devices/lab_pin.sym} 580 0 0 1 {name=l_mfs_B lab=VDD}
 T {four S-source units, 100 uA, so the
 follower's low output impedance keeps
 noise off NCL} 680 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 200 0 0 {name=mf W=20 L=1 nf=1 mult=32 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 200 0 0 {name=mf W=20 L=1 nf=1 mult=64 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 580 230 0 1 {name=l_mf_D lab=VSS}
 C {devices/lab_pin.sym} 540 200 0 0 {name=l_mf_G lab=S}
 C {devices/lab_pin.sym} 580 170 0 1 {name=l_mf_S lab=NCL}
@@ -58,7 +58,7 @@ C {devices/lab_pin.sym} 1040 230 0 1 {name=l_mc_S lab=D1}
 C {devices/lab_pin.sym} 1040 200 0 1 {name=l_mc_B lab=VSS}
 T {W/L sets V_GS, hence M1's V_SD near 0.35 V;
 L 3 keeps its flicker low} 1140 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1020 400 0 0 {name=mk W=18 L=12 nf=1 mult=100 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 400 0 0 {name=mk W=30 L=12 nf=1 mult=100 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 370 0 1 {name=l_mk_D lab=D1}
 C {devices/lab_pin.sym} 1000 400 0 0 {name=l_mk_G lab=NS}
 C {devices/lab_pin.sym} 1040 430 0 1 {name=l_mk_S lab=VSS}

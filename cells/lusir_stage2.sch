@@ -6,22 +6,23 @@ S {}
 E {}
 T {Ports} -360 -480 0 0 0.2 0.2 {}
 T {Output stage} 120 -480 0 0 0.2 0.2 {}
-T {class-A driver, about 1.6 mA
+T {class-A driver, 1.75 mA
 L 1 for gain into the 1 kohm string} 120 -320 0 0 0.2 0.2 {}
-T {sink: 75 units mirrored
+T {sink: 88 units mirrored
 from a 20 uA line} 120 -120 0 0 0.2 0.2 {}
 T {Miller compensation} 560 -480 0 0 0.2 0.2 {}
 T {96 ohm nulling resistor} 560 -320 0 0 0.2 0.2 {}
-T {3 pF Miller capacitor} 560 -120 0 0 0.2 0.2 {}
+T {1.5 pF Miller capacitor: GBW for loop gain at 200 kHz,
+where the loop must hold the driver's second harmonic} 560 -120 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -320 -420 0 0 {name=p1 lab=X sim_pinnumber=1}
 C {devices/opin.sym} -320 -380 0 0 {name=p2 lab=OUT sim_pinnumber=2}
 C {devices/iopin.sym} -320 -340 0 0 {name=p3 lab=VDD sim_pinnumber=3}
 C {devices/iopin.sym} -320 -300 0 0 {name=p4 lab=VSS sim_pinnumber=4}
 C {devices/ipin.sym} -320 -260 0 0 {name=p5 lab=N2 sim_pinnumber=5}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -380 0 0 {name=MD W=20 L=1 nf=1 mult=120 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -180 0 0 {name=MK W=10 L=2 nf=1 mult=75 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -180 0 0 {name=MK W=10 L=2 nf=1 mult=88 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/res_generic_po.sym} 600 -380 2 0 {name=RZ W=2 L=4 mult=1 model=res_generic_po spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -180 0 0 {name=CC W=39 L=39 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -180 0 0 {name=CC W=27 L=27 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -350 0 1 {name=l1 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 180 -380 0 0 {name=l2 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 220 -410 0 1 {name=l3 sig_type=std_logic lab=VDD}
