@@ -29,6 +29,14 @@ let out_offset_mv = (out - s)*1000
 print s d1 x gb out out_offset_mv
 print vsd_m1 vds_sink vds_cascode vsd_top vsd_source vsd_source_cascode
 
+* saturation margins, |V_DS| - |V_DSAT|, of the stage-1 devices
+let margin_source = abs(@m.xdut.xamp.xstage1.xms.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xamp.xstage1.xms.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margin_source_cascode = abs(@m.xdut.xamp.xstage1.xmsc.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xamp.xstage1.xmsc.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margin_sink = abs(@m.xdut.xamp.xstage1.xmk.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xamp.xstage1.xmk.msky130_fd_pr__nfet_01v8[vdsat])
+let margin_cascode = abs(@m.xdut.xamp.xstage1.xmc.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xamp.xstage1.xmc.msky130_fd_pr__nfet_01v8[vdsat])
+let margin_top = abs(@m.xdut.xamp.xstage1.xmt.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xamp.xstage1.xmt.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+print margin_source margin_source_cascode margin_sink margin_cascode margin_top
+
 * 300 us lead-in for the CAP corner, then five cycles
 tran 20n 350u 0 50n
 meas tran out_max max v(out) from=300u to=350u

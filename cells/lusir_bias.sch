@@ -63,7 +63,8 @@ C {devices/lab_pin.sym} 300 -770 0 1 {name=l29 lab=PSC}
 C {devices/lab_pin.sym} 300 -830 0 1 {name=l30 lab=VDD}
 C {devices/lab_pin.sym} 300 -800 0 1 {name=l31 lab=VDD}
 C {devices/lab_pin.sym} 260 -800 0 0 {name=l32 lab=PSC}
-T {cascode gate diode} 240 -755 0 0 0.2 0.2 {}
+T {cascode gate diode, W 4 so the
+S cascode keeps 0.3 V or more} 240 -755 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -800 0 0 {name=pg W=4 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 520 -770 0 1 {name=l33 lab=PG}
 C {devices/lab_pin.sym} 520 -830 0 1 {name=l34 lab=VDD}
@@ -88,7 +89,7 @@ C {devices/lab_pin.sym} 560 -370 0 1 {name=l56 lab=N2}
 C {devices/lab_pin.sym} 560 -310 0 1 {name=l57 lab=VSS}
 C {devices/lab_pin.sym} 560 -340 0 1 {name=l58 lab=VSS}
 C {devices/lab_pin.sym} 520 -340 0 0 {name=l59 lab=N2}
-T {sink reference: replicas of I_S (4 units) and I_TOP (2 units) into 4 sink units; its cascode gate NCR copies stage 1's NCL from VREF, so KB sits at D1 at every corner; the replicas take the unfiltered lines, equal to PS and PT at DC, so NSR settles with the mirrors and only the NS filter stands in the start-up} 0 -190 0 0 0.25 0.25 {}
+T {sink reference: replicas of I_S (4 units) and I_TOP (2 units) into 4 sink units, 1/25 of the sink; its cascode gate NCR copies stage 1's NCL from VREF, so KB sits at D1 at every corner; the replicas take the unfiltered lines, equal to PS and PT at DC, so NSR settles with the mirrors and only the NS filter stands in the start-up} 0 -190 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 60 -100 0 0 {name=ks1 W=30 L=3 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 80 -70 0 1 {name=l60 lab=KA}
 C {devices/lab_pin.sym} 80 -130 0 1 {name=l61 lab=VDD}
@@ -114,7 +115,7 @@ C {devices/lab_pin.sym} 520 -20 0 1 {name=l76 lab=KB}
 C {devices/lab_pin.sym} 520 40 0 1 {name=l77 lab=VSS}
 C {devices/lab_pin.sym} 520 10 0 1 {name=l78 lab=VSS}
 C {devices/lab_pin.sym} 480 10 0 0 {name=l79 lab=NSR}
-T {gate-line filters near 100 us; the NS line has the most capacitance because sink noise reaches the input directly} 0 160 0 0 0.25 0.25 {}
+T {gate-line filters, long enough for noise and short enough for the 500 us start-up; the NS line has the most capacitance because the sink's gate noise reaches the input directly} 0 160 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 60 250 2 1 {name=fps W=0.35 L=262 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 60 220 0 1 {name=l80 lab=PSR}
 C {devices/lab_pin.sym} 60 280 0 1 {name=l81 lab=PS}
@@ -204,7 +205,7 @@ C {devices/lab_pin.sym} 1180 1030 0 1 {name=l149 lab=PG}
 C {devices/lab_pin.sym} 1180 970 0 1 {name=l150 lab=VDD}
 C {devices/lab_pin.sym} 1180 1000 0 1 {name=l151 lab=VDD}
 C {devices/lab_pin.sym} 1140 1000 0 0 {name=l152 lab=EN}
-T {NCL replica: one S unit into 8 follower units, the density of stage 1's follower} 0 -560 0 0 0.25 0.25 {}
+T {NCL replica: one S unit into 16 follower units, the density of stage 1's follower} 0 -560 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 60 -450 0 0 {name=rfs W=30 L=3 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 80 -420 0 1 {name=l200 lab=NCR}
 C {devices/lab_pin.sym} 80 -480 0 1 {name=l201 lab=VDD}

@@ -12,13 +12,14 @@ body on S} 120 -320 0 0 0.2 0.2 {}
 T {Gain resistors} 560 -480 0 0 0.2 0.2 {}
 T {R_G: 33 units of 156 ohm in parallel, 4.7 ohm;
 one unit more than the string ratio needs,
-to centre the gain against the loop's 0.4 dB deficit} 560 -320 0 0 0.2 0.2 {}
+to centre the gain against the 0.3 dB that
+the loop and M1's g_ds leave at 100 kHz} 560 -320 0 0 0.2 0.2 {}
 T {R_F: 32 units in series
 60 dB range} 960 -320 0 0 0.2 0.2 {}
 T {46 dB branch: 8 units from FB to B
 switched at the S end} 1360 -320 0 0 0.2 0.2 {}
 T {Range switch} 120 -120 0 0 0.2 0.2 {}
-T {sized at ss_cold for under 1% of the branch (9 ohm)} 120 40 0 0 0.2 0.2 {}
+T {sized at ss_cold for under 1% of the branch (about 9 ohm)} 120 40 0 0 0.2 0.2 {}
 T {Switch body control} 960 -120 0 0 0.2 0.2 {}
 T {bodies follow S when on
 and go to the rails when off} 960 40 0 0 0.2 0.2 {}

@@ -20,7 +20,8 @@ C {devices/lab_pin.sym} 120 30 0 1 {name=l_ms_D lab=A}
 C {devices/lab_pin.sym} 80 0 0 0 {name=l_ms_G lab=PS}
 C {devices/lab_pin.sym} 120 -30 0 1 {name=l_ms_S lab=VDD}
 C {devices/lab_pin.sym} 120 0 0 1 {name=l_ms_B lab=VDD}
-T {100 units of 25 uA} 220 -20 0 0 0.2 0.2 {}
+T {100 units of 25 uA; 30/3 units
+so the replicas match to 0.2%} 220 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 200 0 0 {name=msc W=10 L=0.5 nf=1 mult=100 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 230 0 1 {name=l_msc_D lab=S}
 C {devices/lab_pin.sym} 80 200 0 0 {name=l_msc_G lab=PSC}
@@ -41,8 +42,9 @@ C {devices/lab_pin.sym} 580 230 0 1 {name=l_mf_D lab=VSS}
 C {devices/lab_pin.sym} 540 200 0 0 {name=l_mf_G lab=S}
 C {devices/lab_pin.sym} 580 170 0 1 {name=l_mf_S lab=NCL}
 C {devices/lab_pin.sym} 580 200 0 1 {name=l_mf_B lab=NCL}
-T {NCL follows S, so M1's V_SD
-holds while S carries the signal} 680 180 0 0 0.2 0.2 {}
+T {NCL follows S, so M1's V_SD holds while
+S carries the signal; wide, so its V_SG
+sits low and D1 has room at ss_hot} 680 180 0 0 0.2 0.2 {}
 T {fold} 980 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1020 0 0 0 {name=mt W=10 L=4 nf=1 mult=50 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1040 30 0 1 {name=l_mt_D lab=X}
@@ -64,8 +66,9 @@ C {devices/lab_pin.sym} 1000 400 0 0 {name=l_mk_G lab=NS}
 C {devices/lab_pin.sym} 1040 430 0 1 {name=l_mk_S lab=VSS}
 C {devices/lab_pin.sym} 1040 400 0 1 {name=l_mk_B lab=VSS}
 T {25 x the bias reference, I_S + I_TOP;
-9000 um2 of gate, because its flicker
-reaches the input as i/gm1} 1140 380 0 0 0.2 0.2 {}
+36000 um2 at low W/L: its noise reaches
+the input as i/gm1, and W 30 keeps it
+saturated at ss_hot} 1140 380 0 0 0.2 0.2 {}
 T {off state} 1440 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1480 0 0 0 {name=mx W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 30 0 1 {name=l_mx_D lab=X}

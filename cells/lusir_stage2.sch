@@ -6,7 +6,8 @@ S {}
 E {}
 T {Ports} -360 -480 0 0 0.2 0.2 {}
 T {Output stage} 120 -480 0 0 0.2 0.2 {}
-T {class-A driver, 1.75 mA
+T {class-A driver, 1.75 mA for the 46 dB range's
+1 kohm load at 0.8 V peak-to-peak;
 L 1 for gain into the 1 kohm string} 120 -320 0 0 0.2 0.2 {}
 T {sink: 88 units mirrored
 from a 20 uA line} 120 -120 0 0 0.2 0.2 {}

@@ -47,9 +47,12 @@ fix is a low-Vt PMOS follower from S to the fold cascode's gate (NCL), so D1
 follows S and M1's V_SD holds. L = 1 um for M1 would have given g_m/g_ds = 54,
 but at twice the gate capacitance and a lower GB at ss_cold.
 
-The remaining error (loop gain and the sink's conductance) is about 0.2 dB in
-the 60 dB range. R_G has 33 units in parallel where the string ratio alone
-needs 32, which centres gain60 at 59.85 dB and gain46 at 46.08 dB at tt.
+The remaining error (loop gain and M1's residual g_ds) is about 0.3 dB in the
+60 dB range. R_G has 33 units in parallel where the string ratio alone needs
+32, which centres gain60 at 59.99 dB and gain46 at 46.18 dB at tt (whole
+``signoff run``, final circuit). For a while R_F had 33 units to lift gain60 at
+ss_cold, until the headroom fixes below restored the loop gain there and
+gain60 at tt had risen to 60.26 dB, so R_F went back to 32.
 
 A floating enable line gave a false operating point
 ---------------------------------------------------
@@ -88,9 +91,12 @@ the NF at tt after each:
    give the sink that headroom, and more capacitance on the NS line at the
    same time constant: 5.4 dB.
 
-The stretch of 3 dB is not met. What remains at tt is, in nV/sqrt(Hz) at the
-input, the sink (about 0.8), M1 (0.70, half of it flicker), the NS filter
-resistor and the fold cascode.
+With the final circuit the NF is 5.64 dB at tt and 6.38 dB at ss_hot, the
+worst corner (whole ``signoff run``). The stretch of 3 dB is not met. What
+remains at tt is, in nV/sqrt(Hz) at the input, the sink (about 0.8), M1 (0.70,
+half of it flicker), the NS filter resistor and the fold cascode. The sink's
+share is the one to attack next, and the cheapest cut in the area is a
+resistor-degenerated sink, which needs a DC servo for its current balance.
 
 Start-up against the filters
 ----------------------------
@@ -108,7 +114,12 @@ attempts missed it:
 The fix takes the sink reference's replica legs from the unfiltered PSR and
 PTR lines, which equal PS and PT at DC because no current flows in the filter
 resistors. Only the NS filter then stands in the start-up: 380 us at tt in the
-60 dB range.
+60 dB range. The whole run then showed 550 us at ss_hot, and the NS resistor
+went from 250 to 200 squares at 0.35 um: 368 us at tt and 438 us at ss_hot,
+with the NF at ss_hot at 6.38 dB. The startup bench runs in the 60 dB range,
+with the range switch off and CAP at 0 V, and prints the largest forward bias
+on the off switch's junctions, 4.3 mV at ss_hot, because the switch bodies go
+to the rails while it is off.
 
 Output offset over the corners
 ------------------------------
@@ -126,10 +137,16 @@ showed:
    density, driven from VREF), so its drain sits at D1 at every corner, and
    the sink unit was widened from 15 um to 18 um.
 
-After these, the offset is +8, -38, -74 and +31 mV at tt, ss_cold, ss_hot and
-ff_cold. Tying the reference straight to stage 1's NCL gave a closer match,
-but made the NS line wait for S, which settles only as CAP charges: 1.47 ms
-against the 500 us start-up row.
+After these, the offset is within 80 mV at every corner. Tying the reference
+straight to stage 1's NCL gave a closer match, but made the NS line wait for
+S, which settles only as CAP charges: 1.47 ms against the 500 us start-up
+row.
+
+Under mismatch the first ac run gave offsets from -278 mV to +259 mV over 30
+samples, 11 of them outside 100 mV. The dominant term was the 100 S-source
+units against the 4 replica units in the sink reference, only 40 um2 of gate
+in all. Every unit on the PS line went from 10/1 to 30/3, the same W/L with 9
+times the area: the spread fell to -78 mV to +88 mV (sigma 38 mV).
 
 Headroom at ss_cold
 -------------------
@@ -137,5 +154,36 @@ Headroom at ss_cold
 At ss_cold the stage-2 driver needs 0.84 V of V_SG, which put X at 0.78 V and
 left the fold cascode 0.12 V, so gain60 fell to 55.8 dB and the function row
 read 0.49 V. The driver was doubled in width, and the follower that sets M1's
-V_SD was made four times wider, which lowers D1. The cascode now has 0.22 V at
-ss_cold.
+V_SD was made eight times wider, which lowers D1. The function bench now prints
+every stage-1 device's saturation margin. The smallest are the fold cascode
+at ss_cold (105 mV) and the sink at ss_hot (74 mV).
+
+THD in the 46 dB range at ss_hot
+--------------------------------
+
+This row is still missed, by 0.45 dB: -59.55 dB at ss_hot against -60 dB,
+with -63.6 dB at tt and -65 dB or better at the cold corners. Each attempt
+below is a whole run or a ``signoff sim`` of the thd bench at ss_hot:
+
+1. More loop gain at 200 kHz: C_C from 3 pF to 2 pF and the stage-2 current
+   from 1.5 mA to 1.75 mA took it from -55.2 dB to -58.8 dB. C_C at 1.5 pF
+   changed nothing (-58.8 dB), so the loop gain was no longer the limit.
+2. The range switch three times wider gave -59.0 dB, and a run at
+   reltol = 1e-5 gave the same figure, so neither the switch nor the
+   simulator's accuracy sets it. The harmonic was then traced node by node:
+   IN is clean (-114 dB) and S already carries -61 dB. The folding sink was in
+   triode at ss_hot (NS at 1.02 V, D1 at 0.45 V), and because D1 follows S,
+   its nonlinear conductance loads the signal at M1's source. The sink went
+   from W = 18 um to 30 um at L = 12 um: -59.9 dB.
+3. A wider stage-2 driver for headroom at ss_cold made it worse (-58.3 dB),
+   because its gate capacitance draws more current through the fold cascode.
+   The driver at L = 0.5 um gave -45.9 dB (lower stage-2 gain, more swing at
+   X), and I_TOP at 562 uA gave -56.8 dB. All three were undone.
+4. The follower twice as wide lowers D1 when cold: ss_cold went from
+   -56.3 dB to -65.9 dB and ss_hot to -59.5 dB. A 36 um sink on top gave
+   -59.7 dB but raised the NF at ss_hot to 6.48 dB, so the sink stayed at
+   30 um.
+
+What remains is the fold cascode's V_GS, which moves with the current that X
+draws (D1 carries -40 dB of second harmonic), and M1's g_ds, which carries it
+to S. The row stands in the pending list with its figure.

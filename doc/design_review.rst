@@ -35,7 +35,9 @@ review, rows 10 to 12 from the second.
      - The fold stack does not close at ss_cold with a standard-Vt driver and
        D1 near 0.3 V.
      - serious
-     - Low-Vt stage-2 driver, D1 raised to about 0.65 V, long sink for low gm.
+     - Low-Vt stage-2 driver, D1 between 0.41 V (ss_hot) and 0.63 V
+       (ff_cold), set by a follower on S. Every stage-1 device keeps 74 mV or
+       more of saturation margin at every corner.
      - function bench prints every stage-1 headroom at every corner
    * - 4
      - Unfiltered bias lines multiply their reference noise into the sink and
@@ -54,7 +56,7 @@ review, rows 10 to 12 from the second.
    * - 6
      - 40 mS from M1 at 2.0 mA is out of reach.
      - moderate
-     - I_S is 2.5 mA. M1 gives 42 mS at tt.
+     - I_S is 2.5 mA. M1 gives 42 mS at tt and 37 mS at ss_hot.
      - noise, ac and power benches
    * - 7
      - The input pole (R_s + r_g) times the gate capacitance was missing from
@@ -93,8 +95,9 @@ review, rows 10 to 12 from the second.
        frequency alone does not bound, and a long filter misses the start-up
        row.
      - serious
-     - The resistor noise is in the budget. The sink line has 450 pF, the
+     - The filter resistors' noise is in the budget, as sqrt(4kT/R)/(2 pi f C)
+       at 100 kHz, so each line is sized by R times C squared under the
+       start-up bound on R times C. The NS line has the most capacitance, the
        sink replicas take the unfiltered lines so that only one filter stands
-       in the start-up, and the sink and cascode are sized for low gm and
-       large area.
+       in the start-up, and the sink is long and wide for low gm and flicker.
      - noise and startup benches at every corner
