@@ -16,37 +16,52 @@ iprobe 0 OUT dc 0 ac 0
 * injection and Ti = 1/i(FB side) - 1 under unit current injection
 .control
 set num_threads=1
-foreach r 0 1
-  alterparam range=$r
-  reset
-  alter vprobe ac = 1
-  alter iprobe ac = 0
-  ac dec 20 1k 1g
-  let tv = -v(out)/v(fb)
-  set vplot = $curplot
-  alter vprobe ac = 0
-  alter iprobe ac = 1
-  ac dec 20 1k 1g
-  let ti = 1/(-i(vprobe)) - 1
-  let tvv = {$vplot}.tv
-  let t = (tvv*ti - 1)/(tvv + ti + 2)
-  let t_db = db(t)
-  let t_deg = 180/pi*cph(t)
-  meas ac crossover when t_db=0
-  meas ac phase find t_deg when t_db=0
-  meas ac t100k_db find t_db at=100k
-  let margin = phase + 180
-  if $r = 0
-    let pm46_deg = margin
-    let fc46_khz = crossover/1000
-    let t46_100k_db = t100k_db
-    print pm46_deg fc46_khz t46_100k_db
-  else
-    let pm60_deg = margin
-    let fc60_khz = crossover/1000
-    let t60_100k_db = t100k_db
-    print pm60_deg fc60_khz t60_100k_db
-  end
-end
+
+* each range has its own measure names, because a failed measure keeps its
+* old value
+
+alterparam range=0
+reset
+alter vprobe ac = 1
+alter iprobe ac = 0
+ac dec 20 1k 1g
+let tv = -v(out)/v(fb)
+set vplot = $curplot
+alter vprobe ac = 0
+alter iprobe ac = 1
+ac dec 20 1k 1g
+let ti = 1/(-i(vprobe)) - 1
+let tvv = {$vplot}.tv
+let t = (tvv*ti - 1)/(tvv + ti + 2)
+let t_db = db(t)
+let t_deg = 180/pi*cph(t)
+meas ac crossover46 when t_db=0
+meas ac phase46 find t_deg when t_db=0
+meas ac t46_100k_db find t_db at=100k
+let pm46_deg = phase46 + 180
+let fc46_khz = crossover46/1000
+print pm46_deg fc46_khz t46_100k_db
+
+alterparam range=1
+reset
+alter vprobe ac = 1
+alter iprobe ac = 0
+ac dec 20 1k 1g
+let tv = -v(out)/v(fb)
+set vplot = $curplot
+alter vprobe ac = 0
+alter iprobe ac = 1
+ac dec 20 1k 1g
+let ti = 1/(-i(vprobe)) - 1
+let tvv = {$vplot}.tv
+let t = (tvv*ti - 1)/(tvv + ti + 2)
+let t_db = db(t)
+let t_deg = 180/pi*cph(t)
+meas ac crossover60 when t_db=0
+meas ac phase60 find t_deg when t_db=0
+meas ac t60_100k_db find t_db at=100k
+let pm60_deg = phase60 + 180
+let fc60_khz = crossover60/1000
+print pm60_deg fc60_khz t60_100k_db
 .endc
 .end

@@ -4,7 +4,7 @@ LUSIR startup: supply ramp from 0 V in 10 us, bias lines and GB settling
 .include $ROOT/cells/lusir_amp.spice
 .include $ROOT/cells/lusir.spice
 
-* the ramp replaces the fixture's steady supply, and EN follows VDD
+* supply ramp, with EN following VDD
 .param ramp=10u
 vramp VDDR 0 pwl(0 0 {ramp} {vdd})
 vdd VDD VDDR 0
