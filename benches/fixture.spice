@@ -1,7 +1,9 @@
 * LUSIR bench fixture
 
-* 50 ohm source at 290 K, coupling capacitor, gate resistance of M1
-rsource SRC SRCR 50 temp=16.85
+* 50 ohm source, coupling capacitor, gate resistance of M1. The source has no
+* instance temperature, because ngspice offsets that by TNOM in .noise; the
+* noise bench moves its share to 290 K itself.
+rsource SRC SRCR 50
 ccouple SRCR PIN 1u
 rgate PIN IN {rg}
 

@@ -36,6 +36,14 @@ let margin_sink = abs(@m.xdut.xamp.xstage1.xmk.msky130_fd_pr__nfet_01v8[vds]) - 
 let margin_cascode = abs(@m.xdut.xamp.xstage1.xmc.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xamp.xstage1.xmc.msky130_fd_pr__nfet_01v8[vdsat])
 let margin_top = abs(@m.xdut.xamp.xstage1.xmt.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xamp.xstage1.xmt.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 print margin_source margin_source_cascode margin_sink margin_cascode margin_top
+let margin_min = margin_source
+foreach margin margin_source_cascode margin_sink margin_cascode margin_top
+  if $margin < margin_min
+    let margin_min = $margin
+  end
+end
+let margin_min_mv = margin_min*1000
+print margin_min_mv
 
 * 300 us lead-in for the CAP corner, then five cycles
 tran 20n 350u 0 50n
