@@ -10,7 +10,7 @@ SIGNOFF_CONFIGS := signoff/lusir.toml $(filter-out signoff/lusir.toml signoff/%.
 # and its errors are lost.
 XSCHEM := xschem -r -n -s -q -x --rcfile cells/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlist test signoff clean
+.PHONY: all netlist test signoff crossings clean
 .NOTPARALLEL: all netlist
 .DELETE_ON_ERROR:
 
@@ -40,6 +40,10 @@ signoff:
 	  signoff run $$config || exit; \
 	done
 	@if [ -f signoff/pending ]; then cat signoff/pending; fi
+
+# Crossings of the specification's ranges, outside CI
+crossings: netlist
+	python3 benches/crossings.py
 
 clean:
 	rm -rf build
