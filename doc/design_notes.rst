@@ -187,3 +187,33 @@ below is a whole run or a ``signoff sim`` of the thd bench at ss_hot:
 What remains is the fold cascode's V_GS, which moves with the current that X
 draws (D1 carries -40 dB of second harmonic), and M1's g_ds, which carries it
 to S. The row stands in the pending list with its figure.
+
+Noise figure read with the source at 317 K
+------------------------------------------
+
+Every noise figure before the five-corner work was high by 0.09 in F. The
+source resistor carried ``temp=16.85`` to sit at 290 K, but ngspice-45 offsets
+a resistor's instance temperature by TNOM in ``.noise``, so the source made
+the noise of 317 K at every circuit temperature. A bare 50 ohm resistor with
+``temp=16.85`` reads F = 1.093, and with ``temp=27`` it reads 1.128. The NF at
+tt was 5.64 dB where the correct figure is 5.53 dB.
+
+The source now has no instance temperature and follows the circuit. The noise
+bench runs ``.noise`` with one point per summary, takes the source's own
+input-referred share from ``onoise_rsource`` and puts 4kT0Rs with T0 = 290 K
+in its place. The bench prints that share over 4kTRs at the circuit
+temperature, and the row noise_source_share holds it to 1 within 0.001, so a
+change in the simulator or the source's name cannot pass unseen. A lone 50 ohm
+resistor into a gain of 10 reads a share of 0.9999996 at -40 C, 27 C and
+105 C (``ngspice -b`` on a three-element deck).
+
+THD measured at the wrong level
+-------------------------------
+
+The THD bench drove a fixed input, so OUT was 0.828 V peak-to-peak at ss_hot
+and the 46 dB figure was read 0.3 dB above the specification's level. The
+bench now runs an ac point at 100 kHz in each range and sets the input to
+0.4 V over that gain, and it prints the input and the output level. The rows
+thd_level46 and thd_level60 hold the level to 0.8 V within 1%. At ss_hot the
+corrected level moved THD46 from -59.55 dB to -59.91 dB (``signoff sim
+signoff/lusir.toml thd --corner ss_hot``).
