@@ -6,15 +6,21 @@ S {}
 E {}
 T {Ports} -360 -480 0 0 0.2 0.2 {}
 T {Output stage} 120 -480 0 0 0.2 0.2 {}
-T {class-A driver, 1.75 mA for the 46 dB range's
+T {class-A driver, 1.8 mA for the 46 dB range's
 1 kohm load at 0.8 V peak-to-peak;
 L 1 for gain into the 1 kohm string} 120 -320 0 0 0.2 0.2 {}
-T {sink: 88 units mirrored
-from a 20 uA line} 120 -120 0 0 0.2 0.2 {}
+T {sink: 88 units mirrored from the 20 uA line,
+its gate driven from X through C_K as well} 120 -120 0 0 0.2 0.2 {}
+T {Sink drive} 120 40 0 0 0.2 0.2 {}
+T {C_K, 30 pF, three times the sink's gate: the sink then
+carries about half the signal current, and its square law
+cancels most of the driver's second harmonic} 120 220 0 0 0.2 0.2 {}
+T {R_K, 300 kohm: the gate sits at N2 at DC with no current,
+so the class-A bias is still the mirror's; corner near 13 kHz} 560 220 0 0 0.2 0.2 {}
 T {Miller compensation} 560 -480 0 0 0.2 0.2 {}
 T {96 ohm nulling resistor} 560 -320 0 0 0.2 0.2 {}
-T {1.5 pF Miller capacitor: GBW for loop gain at 200 kHz,
-where the loop must hold the driver's second harmonic} 560 -120 0 0 0.2 0.2 {}
+T {1.5 pF Miller capacitor; a smaller one moves the crossover
+but not the loop gain at 200 kHz, which the impedance at X sets} 560 -120 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -320 -420 0 0 {name=p1 lab=X sim_pinnumber=1}
 C {devices/opin.sym} -320 -380 0 0 {name=p2 lab=OUT sim_pinnumber=2}
 C {devices/iopin.sym} -320 -340 0 0 {name=p3 lab=VDD sim_pinnumber=3}
@@ -29,10 +35,17 @@ C {devices/lab_pin.sym} 180 -380 0 0 {name=l2 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 220 -410 0 1 {name=l3 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 220 -380 0 1 {name=l4 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 220 -210 0 1 {name=l5 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 180 -180 0 0 {name=l6 sig_type=std_logic lab=N2}
+C {devices/lab_pin.sym} 180 -180 0 0 {name=l6 sig_type=std_logic lab=KG}
 C {devices/lab_pin.sym} 220 -150 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 220 -180 0 1 {name=l8 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 600 -410 0 1 {name=l9 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 600 -350 0 1 {name=l10 sig_type=std_logic lab=Z}
 C {devices/lab_pin.sym} 600 -210 0 1 {name=l11 sig_type=std_logic lab=Z}
 C {devices/lab_pin.sym} 600 -150 0 1 {name=l12 sig_type=std_logic lab=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 140 0 0 {name=CK W=27 L=27 MF=20 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 200 110 0 1 {name=l13 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} 200 170 0 1 {name=l14 sig_type=std_logic lab=KG}
+C {sky130_fd_pr/res_high_po.sym} 600 140 2 1 {name=RK W=0.35 L=300 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 600 110 0 1 {name=l15 sig_type=std_logic lab=N2}
+C {devices/lab_pin.sym} 600 170 0 1 {name=l16 sig_type=std_logic lab=KG}
+C {devices/lab_pin.sym} 580 140 0 0 {name=l17 sig_type=std_logic lab=VSS}
