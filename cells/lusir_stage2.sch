@@ -13,8 +13,8 @@ T {sink: 88 units mirrored from the 20 uA line,
 its gate driven from X through C_K as well} 120 -120 0 0 0.2 0.2 {}
 T {Sink drive} 120 40 0 0 0.2 0.2 {}
 T {C_K, 30 pF, three times the sink's gate: the sink then
-carries about half the signal current, and its square law
-cancels most of the driver's second harmonic} 120 220 0 0 0.2 0.2 {}
+carries signal too, which doubles stage 2's gm and
+cancels about a third of the driver's second harmonic} 120 220 0 0 0.2 0.2 {}
 T {R_K, 300 kohm: the gate sits at N2 at DC with no current,
 so the class-A bias is still the mirror's; corner near 13 kHz} 560 220 0 0 0.2 0.2 {}
 T {Miller compensation} 560 -480 0 0 0.2 0.2 {}
@@ -26,6 +26,7 @@ C {devices/opin.sym} -320 -380 0 0 {name=p2 lab=OUT sim_pinnumber=2}
 C {devices/iopin.sym} -320 -340 0 0 {name=p3 lab=VDD sim_pinnumber=3}
 C {devices/iopin.sym} -320 -300 0 0 {name=p4 lab=VSS sim_pinnumber=4}
 C {devices/ipin.sym} -320 -260 0 0 {name=p5 lab=N2 sim_pinnumber=5}
+C {devices/ipin.sym} -320 -220 0 0 {name=p6 lab=ENB sim_pinnumber=6}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -380 0 0 {name=MD W=20 L=1 nf=1 mult=120 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -180 0 0 {name=MK W=10 L=2 nf=1 mult=88 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/res_generic_po.sym} 600 -380 2 0 {name=RZ W=2 L=4 mult=1 model=res_generic_po spiceprefix=X}
@@ -49,3 +50,25 @@ C {sky130_fd_pr/res_high_po.sym} 600 140 2 1 {name=RK W=0.35 L=300 model=res_hig
 C {devices/lab_pin.sym} 600 110 0 1 {name=l15 sig_type=std_logic lab=N2}
 C {devices/lab_pin.sym} 600 170 0 1 {name=l16 sig_type=std_logic lab=KG}
 C {devices/lab_pin.sym} 580 140 0 0 {name=l17 sig_type=std_logic lab=VSS}
+T {KG clamp} 1000 40 0 0 0.2 0.2 {}
+T {back-to-back low-Vt diodes hold KG within about
+0.5 V of N2 after an overload; they carry nothing
+at the 10 mV that KG moves in normal use} 1000 220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 140 0 0 {name=DK1 W=4 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1020 110 0 1 {name=l_DK1_d sig_type=std_logic lab=KG}
+C {devices/lab_pin.sym} 980 140 0 0 {name=l_DK1_g sig_type=std_logic lab=KG}
+C {devices/lab_pin.sym} 1020 170 0 1 {name=l_DK1_s sig_type=std_logic lab=N2}
+C {devices/lab_pin.sym} 1020 140 0 1 {name=l_DK1_b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 140 0 0 {name=DK2 W=4 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1260 110 0 1 {name=l_DK2_d sig_type=std_logic lab=N2}
+C {devices/lab_pin.sym} 1220 140 0 0 {name=l_DK2_g sig_type=std_logic lab=N2}
+C {devices/lab_pin.sym} 1260 170 0 1 {name=l_DK2_s sig_type=std_logic lab=KG}
+C {devices/lab_pin.sym} 1260 140 0 1 {name=l_DK2_b sig_type=std_logic lab=VSS}
+T {off state} 1480 40 0 0 0.2 0.2 {}
+T {pulls KG down with EN low, so the sink
+cannot drain CAP when X jumps to VDD} 1480 220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1480 140 0 0 {name=MKO W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 110 0 1 {name=l_MKO_d sig_type=std_logic lab=KG}
+C {devices/lab_pin.sym} 1460 140 0 0 {name=l_MKO_g sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 1500 170 0 1 {name=l_MKO_s sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1500 140 0 1 {name=l_MKO_b sig_type=std_logic lab=VSS}

@@ -158,35 +158,73 @@ V_SD was made eight times wider, which lowers D1. The function bench now prints
 every stage-1 device's saturation margin. The smallest are the fold cascode
 at ss_cold (105 mV) and the sink at ss_hot (74 mV).
 
-THD in the 46 dB range at ss_hot
---------------------------------
+THD in the 46 dB range
+----------------------
 
-This row is still missed, by 0.45 dB: -59.55 dB at ss_hot against -60 dB,
-with -63.6 dB at tt and -65 dB or better at the cold corners. Each attempt
-below is a whole run or a ``signoff sim`` of the thd bench at ss_hot:
+In the 46 dB range the string loads OUT with about 1 kohm, so at 0.8 V
+peak-to-peak the class-A stage swings 0.4 mA either way around its 1.8 mA.
+With the sink on a fixed gate, thd46 was -59.9 dB at ss_hot and -57.7 dB at
+the ss_hot_high_supply_rc_low crossing, against -60 dB. The second harmonic
+dominated (-60.3 dB, with the third at -70.9 dB at ss_hot).
 
-1. More loop gain at 200 kHz: C_C from 3 pF to 2 pF and the stage-2 current
-   from 1.5 mA to 1.75 mA took it from -55.2 dB to -58.8 dB. C_C at 1.5 pF
-   changed nothing (-58.8 dB), so the loop gain was no longer the limit.
-2. The range switch three times wider gave -59.0 dB, and a run at
-   reltol = 1e-5 gave the same figure, so neither the switch nor the
-   simulator's accuracy sets it. The harmonic was then traced node by node:
-   IN is clean (-114 dB) and S already carries -61 dB. The folding sink was in
-   triode at ss_hot (NS at 1.02 V, D1 at 0.45 V), and because D1 follows S,
-   its nonlinear conductance loads the signal at M1's source. The sink went
-   from W = 18 um to 30 um at L = 12 um: -59.9 dB.
-3. A wider stage-2 driver for headroom at ss_cold made it worse (-58.3 dB),
-   because its gate capacitance draws more current through the fold cascode.
-   The driver at L = 0.5 um gave -45.9 dB (lower stage-2 gain, more swing at
-   X), and I_TOP at 562 uA gave -56.8 dB. All three were undone.
-4. The follower twice as wide lowers D1 when cold: ss_cold went from
-   -56.3 dB to -65.9 dB and ss_hot to -59.5 dB. A 36 um sink on top gave
-   -59.7 dB but raised the NF at ss_hot to 6.48 dB, so the sink stayed at
-   30 um.
+An earlier version of this note blamed the fold cascode's V_GS, because D1
+carries second harmonic, and four attempts at stage 1 followed from that
+(more loop gain through C_C and 1.75 mA in stage 2, a wider range switch, a
+wider sink, a wider cascode-gate follower), which took ss_hot from -55.2 dB to
+-59.5 dB. The cause was wrong. Traced node by node in the thd record at
+ss_hot, X carried 27 mV peak with its second harmonic at -33 dB, which is the
+gate voltage that the driver's square law needs to make a clean output
+current. Stage 1 has to supply that harmonic into the impedance at X, and the
+harmonic at D1 (-42 dB) is the cascode's response to that current, not its
+source. Raising the stage-2 current by 1.5 times (driver and sink from 120/88
+to 180/132 units) moved H2 to -66.6 dB, which confirms the output stage as
+the source, but costs about 1.6 mW against the 10 mW row.
 
-What remains is the fold cascode's V_GS, which moves with the current that X
-draws (D1 carries -40 dB of second harmonic), and M1's g_ds, which carries it
-to S. The row stands in the pending list with its figure.
+The loop gain cannot simply be raised. The return ratio in the 46 dB range is
+flat near 34.5 dB from 10 kHz to 40 kHz at ss_hot and falls from a pole near
+120 kHz. At 200 kHz it is set by the resistance at X (about 44 kohm) and by
+stage 2's gain into 1 kohm (about 13), not by C_C. The attempts, each a
+``signoff sim`` of the thd bench at ss_hot:
+
+==============================================  =========  ==============================
+Change                                          thd46      Other figure
+==============================================  =========  ==============================
+none                                            -59.9 dB   crossing -57.7 dB
+C_C from 1.5 pF to 0.72 pF                      -60.0 dB   pm46 at ff_cold 64.8 deg
+driver twice as wide, same current              -55.5 dB   loop gain at 100 kHz -1.6 dB
+driver at L = 0.5 um, same W/L                  -51.5 dB   loop gain at 100 kHz -4.1 dB
+stage-2 current +15%                            -61.9 dB   power at tt 9.85 mW
+the same with C_C at 0.72 pF                    -62.0 dB
+the same with the driver at 30/1.5              -61.4 dB
+sink gate driven from X through 15 pF           -66.8 dB
+sink gate driven from X through 30 pF           -69.3 dB   crossing -68.7 dB
+==============================================  =========  ==============================
+
+The fix drives the sink as well. Its gate KG sits at N2 through R_K
+(res_high_po, 300 kohm) and is coupled to X through C_K (30 pF of
+cap_mim_m3_1, about three times the sink's gate). No DC flows in R_K, so the
+sink still mirrors the N2 line and the standing current is unchanged. Above
+the corner of R_K with C_K and the sink's gate (9 to 14 kHz over the corners)
+both devices carry the signal, and the peak signal current stays far below
+the bias, so both conduct all the time and the stage is still class A with
+the same Miller network. Most of the 12 dB comes from the doubled
+transconductance of stage 2, which raises the loop gain at 200 kHz. The
+square laws cancel only in part: C_K against the sink's gate and its Miller
+capacitance passes 0.58 to 0.67 of X's swing to KG, while a full cancellation
+would need about 1.07, so about a third of the driver's second-order term
+cancels. A larger C_K only helps, and nothing should be tuned for a full
+cancellation.
+
+The review of the changed stage found two more cases, both mended. With EN
+falling, X jumps to VDD and kicked KG up by 0.3 to 0.6 V, so the sink pulled
+OUT down alone and drew 0.72 mV off CAP at tt. An NMOS on ENB now pulls KG
+down, and the drop is 0.03 mV (a scratch deck with EN low for 100 us in the
+46 dB range at tt and ss_hot). After a long overload KG had no DC path but
+R_K and could swing far from N2, past the sink's V_GD rating. Two back-to-back
+low-Vt diodes from KG to N2 hold it to +0.80 V and -0.62 V about N2 at ff_cold
+after two 40 us overloads of 20 mV at the input, against +0.92 V and -0.72 V
+without them. Their body effect keeps the clamp loose, and it leaves THD and
+the phase margin unchanged.
 
 Noise figure read with the source at 317 K
 ------------------------------------------
