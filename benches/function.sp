@@ -35,9 +35,11 @@ let margin_source_cascode = abs(@m.xdut.xamp.xstage1.xmsc.msky130_fd_pr__pfet_01
 let margin_sink = abs(@m.xdut.xamp.xstage1.xmk.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xamp.xstage1.xmk.msky130_fd_pr__nfet_01v8[vdsat])
 let margin_cascode = abs(@m.xdut.xamp.xstage1.xmc.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xamp.xstage1.xmc.msky130_fd_pr__nfet_01v8[vdsat])
 let margin_top = abs(@m.xdut.xamp.xstage1.xmt.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xamp.xstage1.xmt.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-print margin_source margin_source_cascode margin_sink margin_cascode margin_top
+let margin_shift_source = abs(@m.xdut.xamp.xstage1.xmfs.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xamp.xstage1.xmfs.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margin_shift = abs(@m.xdut.xamp.xstage1.xml.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xamp.xstage1.xml.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+print margin_source margin_source_cascode margin_sink margin_cascode margin_top margin_shift_source margin_shift
 let margin_min = margin_source
-foreach margin margin_source_cascode margin_sink margin_cascode margin_top
+foreach margin margin_source_cascode margin_sink margin_cascode margin_top margin_shift_source margin_shift
   if $margin < margin_min
     let margin_min = $margin
   end

@@ -15,60 +15,78 @@ C {devices/ipin.sym} -340 240 0 0 {name=p8 lab=PT sim_pinnumber=8}
 C {devices/ipin.sym} -340 280 0 0 {name=p9 lab=NS sim_pinnumber=9}
 C {devices/ipin.sym} -340 320 0 0 {name=p10 lab=EN sim_pinnumber=10}
 T {S source} 60 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 0 0 0 {name=ms W=30 L=3 nf=1 mult=100 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 0 0 0 {name=ms W=30 L=3 nf=1 mult=96 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 30 0 1 {name=l_ms_D lab=A}
 C {devices/lab_pin.sym} 80 0 0 0 {name=l_ms_G lab=PS}
 C {devices/lab_pin.sym} 120 -30 0 1 {name=l_ms_S lab=VDD}
 C {devices/lab_pin.sym} 120 0 0 1 {name=l_ms_B lab=VDD}
-T {100 units of 25 uA; 30/3 units
-so the replicas match to 0.2%} 220 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 200 0 0 {name=msc W=10 L=0.5 nf=1 mult=100 model=pfet_01v8_lvt spiceprefix=X}
+T {96 units of 25 uA, and four more feed
+NCL, so S carries exactly 100 units;
+30/3 units so the replicas match to 0.2%} 220 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 200 0 0 {name=msc W=10 L=0.5 nf=1 mult=96 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 230 0 1 {name=l_msc_D lab=S}
 C {devices/lab_pin.sym} 80 200 0 0 {name=l_msc_G lab=PSC}
 C {devices/lab_pin.sym} 120 170 0 1 {name=l_msc_S lab=A}
 C {devices/lab_pin.sym} 120 200 0 1 {name=l_msc_B lab=VDD}
 T {cascode, one per unit} 220 180 0 0 0.2 0.2 {}
-T {cascode gate follower} 520 -120 0 0 0.2 0.2 {}
+T {cascode gate level shift} 520 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 0 0 0 {name=mfs W=30 L=3 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 580 30 0 1 {name=l_mfs_D lab=NCL}
 C {devices/lab_pin.sym} 540 0 0 0 {name=l_mfs_G lab=PS}
 C {devices/lab_pin.sym} 580 -30 0 1 {name=l_mfs_S lab=VDD}
 C {devices/lab_pin.sym} 580 0 0 1 {name=l_mfs_B lab=VDD}
-T {four S-source units, 100 uA, so the
-follower's low output impedance keeps
-noise off NCL} 680 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 200 0 0 {name=mf W=20 L=1 nf=1 mult=64 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 580 230 0 1 {name=l_mf_D lab=VSS}
-C {devices/lab_pin.sym} 540 200 0 0 {name=l_mf_G lab=S}
-C {devices/lab_pin.sym} 580 170 0 1 {name=l_mf_S lab=NCL}
-C {devices/lab_pin.sym} 580 200 0 1 {name=l_mf_B lab=NCL}
-T {NCL follows S, so M1's V_SD holds while
-S carries the signal; wide, so its V_SG
-sits low and D1 has room at ss_hot} 680 180 0 0 0.2 0.2 {}
+T {four S-source units, 100 uA, which
+return to S through ml; enough current
+that ml's own noise stays off NCL} 680 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 200 0 0 {name=ml W=10 L=1 nf=1 mult=80 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 580 170 0 1 {name=l_ml_D lab=NCL}
+C {devices/lab_pin.sym} 540 200 0 0 {name=l_ml_G lab=NCL}
+C {devices/lab_pin.sym} 580 230 0 1 {name=l_ml_S lab=S}
+C {devices/lab_pin.sym} 580 200 0 1 {name=l_ml_B lab=S}
+T {NCL = S + V_GS(ml), so D1 = S - (V_GS(mc) - V_GS(ml))
+and M1's V_SD holds while S carries the signal.
+Both are NMOS, so V_SD stays near 0.2 V over
+process and temperature. Body on S in a deep
+n-well keeps NCL low enough for mfs at ss_cold;
+weak inversion, 1.25 uA a unit} 680 180 0 0 0.2 0.2 {}
 T {fold} 980 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1020 0 0 0 {name=mt W=10 L=4 nf=1 mult=50 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1020 0 0 0 {name=mt W=40 L=8 nf=1 mult=50 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1040 30 0 1 {name=l_mt_D lab=X}
 C {devices/lab_pin.sym} 1000 0 0 0 {name=l_mt_G lab=PT}
 C {devices/lab_pin.sym} 1040 -30 0 1 {name=l_mt_S lab=VDD}
 C {devices/lab_pin.sym} 1040 0 0 1 {name=l_mt_B lab=VDD}
-T {top source, 50 units of 7.5 uA;
-L 4 for output resistance at X} 1140 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1020 200 0 0 {name=mc W=10 L=3 nf=1 mult=36 model=nfet_01v8 spiceprefix=X}
+T {top source, 50 units of 7.5 uA; W/L 5 for
+its V_DSAT at ff_hot, where X is one low V_SG
+below VDD; L 8 for output resistance at X and
+so its reference, drained near 0.8 V, matches} 1140 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 200 0 0 {name=mc W=10 L=3 nf=1 mult=144 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 170 0 1 {name=l_mc_D lab=X}
 C {devices/lab_pin.sym} 1000 200 0 0 {name=l_mc_G lab=NCL}
 C {devices/lab_pin.sym} 1040 230 0 1 {name=l_mc_S lab=D1}
 C {devices/lab_pin.sym} 1040 200 0 1 {name=l_mc_B lab=VSS}
-T {W/L sets V_GS, hence M1's V_SD near 0.35 V;
+T {wide, so its V_GS sits near threshold and
+D1 has room for the sink; its margin at
+ss_cold is X - NCL + V_T whatever its width;
 L 3 keeps its flicker low} 1140 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1020 400 0 0 {name=mk W=30 L=12 nf=1 mult=100 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 400 0 0 {name=mk W=120 L=6 nf=1 mult=100 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 370 0 1 {name=l_mk_D lab=D1}
 C {devices/lab_pin.sym} 1000 400 0 0 {name=l_mk_G lab=NS}
-C {devices/lab_pin.sym} 1040 430 0 1 {name=l_mk_S lab=VSS}
+C {devices/lab_pin.sym} 1040 430 0 1 {name=l_mk_S lab=KS}
 C {devices/lab_pin.sym} 1040 400 0 1 {name=l_mk_B lab=VSS}
-T {25 x the bias reference, I_S + I_TOP;
-36000 um2 at low W/L: its noise reaches
-the input as i/gm1, and W 30 keeps it
-saturated at ss_hot} 1140 380 0 0 0.2 0.2 {}
+T {25 x the bias reference, I_S + I_TOP; its noise
+reaches the input as i/gm1. W/L 20 for a V_DSAT
+near 0.14 V when hot, and the kit's channel noise
+at this size is cut by the degeneration below} 1140 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1040 560 2 1 {name=rk W=3 L=47 model=res_high_po spiceprefix=X mult=100}
+C {devices/lab_pin.sym} 1040 530 0 1 {name=l_rk_P lab=KS}
+C {devices/lab_pin.sym} 1040 590 0 1 {name=l_rk_M lab=VSS}
+C {devices/lab_pin.sym} 1020 560 0 0 {name=l_rk_B lab=VSS}
+T {one 5.2 kohm unit per sink unit, 52 ohm and
+0.15 V in all: the sink's noise current falls
+to about 4kT/R, and the NS line's by 1 + gm R.
+The reference has the same unit per sink unit,
+so the balance holds at every resistor corner;
+75 um2 a unit for its share of the offset} 1140 540 0 0 0.2 0.2 {}
 T {off state} 1440 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1480 0 0 0 {name=mx W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 30 0 1 {name=l_mx_D lab=X}
