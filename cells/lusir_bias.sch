@@ -89,31 +89,31 @@ C {devices/lab_pin.sym} 560 -370 0 1 {name=l56 lab=N2}
 C {devices/lab_pin.sym} 560 -310 0 1 {name=l57 lab=VSS}
 C {devices/lab_pin.sym} 560 -340 0 1 {name=l58 lab=VSS}
 C {devices/lab_pin.sym} 520 -340 0 0 {name=l59 lab=N2}
-T {sink reference: replicas of I_S (4 units) and I_TOP (2 units) into 4 degenerated sink units, 1/25 of the sink; its cascode gate NCR copies stage 1's NCL from VREF, so KB sits at D1 at every corner; the replicas take the unfiltered lines, equal to PS and PT at DC, so NSR settles with the mirrors and only the NS filter stands in the start-up} 0 -190 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 60 -100 0 0 {name=ks1 W=30 L=3 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
+T {sink reference: replicas of I_S (8 units) and I_TOP (4 units) into 8 degenerated sink units, 2/25 of the sink, because the S replica's mismatch sets most of the output offset; its cascode gate NCR copies stage 1's NCL from VREF, so KB sits at D1 at every corner; the replicas take the unfiltered lines, equal to PS and PT at DC, so NSR settles with the mirrors and only the NS filter stands in the start-up} 0 -190 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 60 -100 0 0 {name=ks1 W=30 L=3 nf=1 mult=8 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 80 -70 0 1 {name=l60 lab=KA}
 C {devices/lab_pin.sym} 80 -130 0 1 {name=l61 lab=VDD}
 C {devices/lab_pin.sym} 80 -100 0 1 {name=l62 lab=VDD}
 C {devices/lab_pin.sym} 40 -100 0 0 {name=l63 lab=PSR}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 60 10 0 0 {name=ks2 W=10 L=0.5 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 60 10 0 0 {name=ks2 W=10 L=0.5 nf=1 mult=8 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 80 40 0 1 {name=l64 lab=NSR}
 C {devices/lab_pin.sym} 80 -20 0 1 {name=l65 lab=KA}
 C {devices/lab_pin.sym} 80 10 0 1 {name=l66 lab=VDD}
 C {devices/lab_pin.sym} 40 10 0 0 {name=l67 lab=PSC}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 280 -100 0 0 {name=kt W=40 L=8 nf=1 mult=2 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 280 -100 0 0 {name=kt W=40 L=8 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 300 -70 0 1 {name=l68 lab=NSR}
 C {devices/lab_pin.sym} 300 -130 0 1 {name=l69 lab=VDD}
 C {devices/lab_pin.sym} 300 -100 0 1 {name=l70 lab=VDD}
 C {devices/lab_pin.sym} 260 -100 0 0 {name=l71 lab=PTR}
-C {sky130_fd_pr/nfet_01v8.sym} 500 -100 0 0 {name=kc W=10 L=3 nf=1 mult=44 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -100 0 0 {name=kc W=10 L=3 nf=1 mult=88 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 -130 0 1 {name=l72 lab=NSR}
 C {devices/lab_pin.sym} 520 -70 0 1 {name=l73 lab=KB}
 C {devices/lab_pin.sym} 520 -100 0 1 {name=l74 lab=VSS}
 C {devices/lab_pin.sym} 480 -100 0 0 {name=l75 lab=NCR}
-C {sky130_fd_pr/nfet_01v8.sym} 500 10 0 0 {name=kk W=120 L=6 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 10 0 0 {name=kk W=120 L=6 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 -20 0 1 {name=l76 lab=KB}
 C {devices/lab_pin.sym} 520 40 0 1 {name=l77 lab=KSR}
-C {sky130_fd_pr/res_high_po.sym} 720 10 2 1 {name=rkr W=3 L=47 model=res_high_po spiceprefix=X mult=4}
+C {sky130_fd_pr/res_high_po.sym} 720 10 2 1 {name=rkr W=3 L=47 model=res_high_po spiceprefix=X mult=8}
 C {devices/lab_pin.sym} 720 -20 0 1 {name=l209 lab=KSR}
 C {devices/lab_pin.sym} 720 40 0 1 {name=l210 lab=VSS}
 C {devices/lab_pin.sym} 700 10 0 0 {name=l211 lab=VSS}

@@ -20,8 +20,8 @@ C {devices/lab_pin.sym} 120 30 0 1 {name=l_ms_D lab=A}
 C {devices/lab_pin.sym} 80 0 0 0 {name=l_ms_G lab=PS}
 C {devices/lab_pin.sym} 120 -30 0 1 {name=l_ms_S lab=VDD}
 C {devices/lab_pin.sym} 120 0 0 1 {name=l_ms_B lab=VDD}
-T {96 units of 25 uA, and four more feed
-NCL, so S carries exactly 100 units;
+T {96 units of 25 uA; the four mfs units
+return to S through ml, so S carries 100;
 30/3 units so the replicas match to 0.2%} 220 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 200 0 0 {name=msc W=10 L=0.5 nf=1 mult=96 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 230 0 1 {name=l_msc_D lab=S}
@@ -35,20 +35,18 @@ C {devices/lab_pin.sym} 580 30 0 1 {name=l_mfs_D lab=NCL}
 C {devices/lab_pin.sym} 540 0 0 0 {name=l_mfs_G lab=PS}
 C {devices/lab_pin.sym} 580 -30 0 1 {name=l_mfs_S lab=VDD}
 C {devices/lab_pin.sym} 580 0 0 1 {name=l_mfs_B lab=VDD}
-T {four S-source units, 100 uA, which
-return to S through ml; enough current
-that ml's own noise stays off NCL} 680 -20 0 0 0.2 0.2 {}
+T {four S-source units, 100 uA, so that
+ml's noise stays off NCL} 680 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 200 0 0 {name=ml W=10 L=1 nf=1 mult=80 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 580 170 0 1 {name=l_ml_D lab=NCL}
 C {devices/lab_pin.sym} 540 200 0 0 {name=l_ml_G lab=NCL}
 C {devices/lab_pin.sym} 580 230 0 1 {name=l_ml_S lab=S}
 C {devices/lab_pin.sym} 580 200 0 1 {name=l_ml_B lab=S}
 T {NCL = S + V_GS(ml), so D1 = S - (V_GS(mc) - V_GS(ml))
-and M1's V_SD holds while S carries the signal.
-Both are NMOS, so V_SD stays near 0.2 V over
-process and temperature. Body on S in a deep
-n-well keeps NCL low enough for mfs at ss_cold;
-weak inversion, 1.25 uA a unit} 680 180 0 0 0.2 0.2 {}
+and M1's V_SD holds while S carries the signal. An NMOS
+like mc, so V_SD stays near 0.28 V at every corner.
+Body on S in a deep n-well and weak inversion keep NCL
+low enough for mfs at ss_cold} 680 180 0 0 0.2 0.2 {}
 T {fold} 980 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1020 0 0 0 {name=mt W=40 L=8 nf=1 mult=50 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1040 30 0 1 {name=l_mt_D lab=X}
@@ -65,28 +63,28 @@ C {devices/lab_pin.sym} 1000 200 0 0 {name=l_mc_G lab=NCL}
 C {devices/lab_pin.sym} 1040 230 0 1 {name=l_mc_S lab=D1}
 C {devices/lab_pin.sym} 1040 200 0 1 {name=l_mc_B lab=VSS}
 T {wide, so its V_GS sits near threshold and
-D1 has room for the sink; its margin at
-ss_cold is X - NCL + V_T whatever its width;
-L 3 keeps its flicker low} 1140 180 0 0 0.2 0.2 {}
+D1 has room for the sink; L 3 keeps its
+flicker low} 1140 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1020 400 0 0 {name=mk W=120 L=6 nf=1 mult=100 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 370 0 1 {name=l_mk_D lab=D1}
 C {devices/lab_pin.sym} 1000 400 0 0 {name=l_mk_G lab=NS}
 C {devices/lab_pin.sym} 1040 430 0 1 {name=l_mk_S lab=KS}
 C {devices/lab_pin.sym} 1040 400 0 1 {name=l_mk_B lab=VSS}
-T {25 x the bias reference, I_S + I_TOP; its noise
+T {12.5 x the bias reference, I_S + I_TOP; its noise
 reaches the input as i/gm1. W/L 20 for a V_DSAT
-near 0.14 V when hot, and the kit's channel noise
-at this size is cut by the degeneration below} 1140 380 0 0 0.2 0.2 {}
+near 0.14 V when hot; the degeneration below cuts
+the kit's channel noise at this size} 1140 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1040 560 2 1 {name=rk W=3 L=47 model=res_high_po spiceprefix=X mult=100}
 C {devices/lab_pin.sym} 1040 530 0 1 {name=l_rk_P lab=KS}
 C {devices/lab_pin.sym} 1040 590 0 1 {name=l_rk_M lab=VSS}
 C {devices/lab_pin.sym} 1020 560 0 0 {name=l_rk_B lab=VSS}
 T {one 5.2 kohm unit per sink unit, 52 ohm and
-0.15 V in all: the sink's noise current falls
-to about 4kT/R, and the NS line's by 1 + gm R.
+0.15 V in all, so the sink's noise current falls
+toward 4kT/R and the NS line's by 1 + gm R.
 The reference has the same unit per sink unit,
 so the balance holds at every resistor corner;
-75 um2 a unit for its share of the offset} 1140 540 0 0 0.2 0.2 {}
+141 um2 a unit, because the reference resistor's
+mismatch moves NS directly} 1140 540 0 0 0.2 0.2 {}
 T {off state} 1440 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1480 0 0 0 {name=mx W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 30 0 1 {name=l_mx_D lab=X}
