@@ -170,7 +170,10 @@ C {devices/lab_pin.sym} 300 820 0 1 {name=l113 lab=NSR}
 C {devices/lab_pin.sym} 300 880 0 1 {name=l114 lab=VSS}
 C {devices/lab_pin.sym} 300 850 0 1 {name=l115 lab=VSS}
 C {devices/lab_pin.sym} 260 850 0 0 {name=l116 lab=ENB}
-C {sky130_fd_pr/nfet_01v8.sym} 500 850 0 0 {name=o3 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {NS clamp wide, so the sink stops
+within the S source's own turn-off
+and CAP keeps its charge} 580 900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 850 0 0 {name=o3 W=10 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 820 0 1 {name=l117 lab=NS}
 C {devices/lab_pin.sym} 520 880 0 1 {name=l118 lab=VSS}
 C {devices/lab_pin.sym} 520 850 0 1 {name=l119 lab=VSS}

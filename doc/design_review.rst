@@ -5,7 +5,11 @@ The plan was reviewed before design started, by reviewers who saw only the
 specification and the plan, and later by a second reading of the same
 documents. Each line below is a failing case that a reviewer could show, with
 its fix and the bench that now covers it. Rows 1 to 9 come from the first
-review, rows 10 to 12 from the second.
+review, rows 10 to 12 from the second. Rows 13 to 16 were found at the review
+of the four-corner circuit against a fifth corner (ff, 1.62 V, 105 C), and
+rows 17 to 21 at the reading of the changed output stage, which saw only the
+specification and the changed plan and worked by hand arithmetic and
+single-device runs.
 
 .. list-table::
    :header-rows: 1
@@ -101,3 +105,75 @@ review, rows 10 to 12 from the second.
        sink replicas take the unfiltered lines so that only one filter stands
        in the start-up, and the sink is long and wide for low gm and flicker.
      - noise and startup benches at every corner
+   * - 13
+     - At fast or typical process and 105 C on 1.62 V, D1 falls to 0.24 to
+       0.34 V. The folding sink and the top source leave saturation, OUT
+       goes to the rail at ff_hot and gain60 reads 6.6 dB.
+     - serious
+     - FOLD_FIX
+     - function bench, row stage1_margin (at least 50 mV on every stage-1
+       device) at every corner, and the crossings run
+   * - 14
+     - THD46 is set by the output stage, not by the fold cascode. The string
+       loads OUT with 1 kohm, the class-A driver swings 0.4 mA about 1.8 mA,
+       and the loop gain left at 200 kHz cannot hold its square law: -59.9 dB
+       at ss_hot and -57.7 dB at ss, 105 C, 1.98 V with res low.
+     - serious
+     - The sink's gate is driven from X through 30 pF as well as biased from
+       N2 through 300 kohm, which doubles stage 2's transconductance at
+       100 kHz and cancels part of the second harmonic. The stage stays
+       class A and the power is unchanged.
+     - thd bench, thd46 at every corner, and the crossings run
+   * - 15
+     - The THD bench drove a fixed input, so OUT was 0.828 V peak-to-peak at
+       ss_hot instead of 0.8 V.
+     - moderate
+     - Each range's input is set from an ac point of the same run, and the
+       bench prints the output level.
+     - thd bench, rows thd_level46 and thd_level60 (0.8 V within 1%)
+   * - 16
+     - The noise figure was read with the source at 317 K, because ngspice
+       offsets a resistor's instance temperature by TNOM in ``.noise``. Every
+       NF was high by 0.09 in F.
+     - moderate
+     - The source follows the circuit temperature. Its own input-referred
+       share is taken from the per-generator output and replaced by 4kT0Rs at
+       290 K.
+     - noise bench, row noise_source_share (1 within 0.001) at every corner
+   * - 17
+     - With EN falling, X jumps to VDD and C_K kicks the sink's gate up by
+       0.3 to 0.6 V. The sink then pulls OUT down alone and drains 0.7 mV
+       from CAP, which returns as up to 0.2 V at OUT after EN rises.
+     - moderate
+     - An ENB-driven NMOS pulls the sink's gate to VSS while disabled.
+     - enable bench, row enable_cap_hold (at most 0.1 mV) at every corner
+   * - 18
+     - After a long overload the sink's gate has no DC path but R_K and swings
+       about N2 far enough to take the sink's V_DG past its 1.95 V rating.
+     - moderate
+     - Back-to-back low-Vt diodes from the gate to N2 bound the swing. They
+       carry nothing at the 10 mV that the gate moves in normal use.
+     - overload bench, row overload_sink_gate (at most 1.95 V) at every
+       corner
+   * - 19
+     - The changed stage's first figures left out the ff_hot corner and the
+       60 dB range's THD.
+     - minor
+     - Every row runs at all five corners.
+     - whole sign-off run
+   * - 20
+     - The plan's power table still gives stage 2 1.5 mA and 8.1 mW in all,
+       while the circuit draws 9.35 mW at tt.
+     - minor
+     - The README gives the measured power. The plan is not changed by the
+       project.
+     - power bench at tt
+   * - 21
+     - The changed stage's reasoning claimed that most of the second harmonic
+       cancels. C_K passes only 0.58 to 0.67 of X's swing to the sink's gate,
+       so about a third cancels and the doubled transconductance does the
+       rest.
+     - minor
+     - The design note and the schematic's comment say so, so that nobody
+       tunes C_K for a cancellation it cannot reach.
+     - design notes, THD in the 46 dB range
