@@ -158,6 +158,76 @@ V_SD was made eight times wider, which lowers D1. The function bench now prints
 every stage-1 device's saturation margin. The smallest are the fold cascode
 at ss_cold (105 mV) and the sink at ss_hot (74 mV).
 
+Fold headroom at fast and hot corners
+-------------------------------------
+
+At ff_hot (ff, 1.62 V, 105 C) the four-corner circuit put D1 at 0.24 V. The
+folding sink and the top source were in triode, OUT sat at 18 mV and gain60
+read 6.6 dB. With typical devices at 105 C on 1.62 V the sink's margin was
+-4 mV. The cascode gate came from a low-Vt PMOS follower on S, whose V_SG
+fell from 0.64 V at ss_cold to 0.22 V at ff_hot, while the sink (W/L 2.5)
+needed 0.34 V of V_DSAT when hot. M1's V_SD therefore grew to 0.46 V exactly
+where the sink needed room.
+
+The follower is now an NMOS diode (ml) from NCL to S, fed by four S-source
+units whose current returns to S, so S still carries 100 units. D1 then sits
+one NMOS V_GS difference below S, and M1's V_SD stays between 0.27 V and
+0.30 V at every corner. ml has its body on S in a deep n-well and runs in
+weak inversion, which keeps NCL low enough for its current source at
+ss_cold. The cascode is four times wider. The top source is W/L 5 at
+L = 8 um, for its V_DSAT where X is one low V_SG below VDD. NCR copies the new
+NCL from VREF through an NMOS follower and two diodes.
+
+The attempts, from ``signoff sim`` of the function bench unless noted:
+
+1. A wider sink alone: -27 mV of margin at ff_hot.
+2. A cascode four times wider: D1 rose 0.07 V, and the sink stayed in triode.
+3. A degenerated sink with the PMOS follower: the sink was saturated at
+   ff_hot, but the follower's current source fell into triode at ss_cold
+   (-64 mV).
+4. The NMOS diode with its body on VSS: D1 tracked S within 30 mV, but NCL
+   left its current source -7 mV at ss_cold. With the body on S every margin
+   reached 75 mV.
+
+Two offset terms appeared once the fold worked at ff_hot. The short clamps on
+the filtered PS and PT lines leaked 8 nA, which dropped 2 mV across the filter
+resistor and weakened the S source by 1% against its replica. They are
+L = 1 um now. The top source's reference, drained near 0.8 V, had 2% of
+channel-length modulation against the top source at X, and L = 8 um halves
+it. The row stage1_margin holds every stage-1 device to 50 mV at every
+corner.
+
+Degenerated folding sink
+------------------------
+
+In the kit's model the long sink's channel noise is about 4.5 times the
+long-channel value, and it took 0.92 of F - 1 at tt. The sink is now W/L 20
+at L = 6 um, with one res_high_po unit (5.2 kohm) under each of its 100 units,
+which is 52 ohm and 0.15 V in all. The reference carries the same unit under
+each of its units, so the current ratio holds at every resistor corner. Each
+unit is 141 um2, because the reference resistor's mismatch moves NS directly.
+Degeneration at 0.20 V gave 4.39 dB at tt but only 53 mV of margin at
+ff_hot_rc_high, so 0.15 V was kept.
+
+Because the sink's source follows its gate in operation, its gate capacitance
+barely filters NS. At start-up D1 is low and that capacitance is whole, so the
+first version took 778 us at ss_hot. With the NS resistor cut from 200 to
+80 squares and cns raised from 3 to 7 units, start-up takes 407 us at ss_hot.
+The reference was then doubled to 8 sink units, because the S replica's
+mismatch set most of the offset. Over 30 samples at tt the offset went from
+-94/+91 mV to -63/+69 mV, for 0.2 mW.
+
+NF at tt fell from 5.53 dB to 4.74 dB, and at ss_hot from 6.28 dB to 5.45 dB
+(``signoff sim`` of the noise bench). At tt the sink and its resistors now
+take 0.39 of F - 1 and the NS filter resistor 0.12. The 10 uA reference diode
+now takes 0.22, because it reaches NS through the shorter filter, and it is
+the next term to attack for the 3 dB stretch.
+
+The larger NS capacitance made the sink outlive the S source by about a
+microsecond when EN falls. It drew 1.6 mA from S through M1 meanwhile and took
+0.13 mV off CAP at ss_hot (enable bench). The NS clamp is now W 10, L 0.5,
+and the loss is 0.013 mV. OUT's offset at ff_hot moved by 0.3 mV with it.
+
 THD in the 46 dB range
 ----------------------
 

@@ -110,7 +110,10 @@ single-device runs.
        0.34 V. The folding sink and the top source leave saturation, OUT
        goes to the rail at ff_hot and gain60 reads 6.6 dB.
      - serious
-     - FOLD_FIX
+     - The cascode's gate is one NMOS diode above S, body on S in a deep
+       n-well, so M1's V_SD is a difference of two NMOS gate voltages and
+       stays near 0.3 V. The sink is degenerated and W/L 20, the cascode
+       four times wider, and the top source W/L 5 at L 8 um.
      - function bench, row stage1_margin (at least 50 mV on every stage-1
        device) at every corner, and the crossings run
    * - 14
