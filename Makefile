@@ -10,11 +10,11 @@ SIGNOFF_CONFIGS := signoff/lusir.toml $(filter-out signoff/lusir.toml signoff/%.
 # and its errors are lost.
 XSCHEM := xschem -r -n -s -q -x --rcfile cells/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlist test signoff clean
+.PHONY: all netlist layout layout-png core-metal test signoff clean
 .NOTPARALLEL: all netlist
 .DELETE_ON_ERROR:
 
-all: netlist signoff
+all: netlist layout signoff
 
 # Netlists
 netlist: $(NETLISTS)
@@ -27,6 +27,24 @@ build/xschem/%.spice: cells/%.sch cells/xschemrc
 	@grep -Eq '^\.subckt $*( |$$)' $@ || { echo "$@: no .subckt $*" >&2; exit 1; }
 	@if grep 'IS MISSING' $@ >&2; then echo "$@: symbol not found" >&2; exit 1; fi
 	@if grep -v '^\*' $@ | grep -Ew 'net[0-9]+' >&2; then echo "$@: a device pin has no label on its end point" >&2; exit 1; fi
+
+# Layout
+PYTHON_EXE ?= python3
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/lusir_core.gds
+
+build/layout/lusir_core.gds: layout/lusir_core.tcl
+	@mkdir -p $(@D)
+	$(MAGIC) layout/lusir_core.tcl </dev/null >build/layout/lusir_core.log 2>&1 || { tail build/layout/lusir_core.log >&2; exit 1; }
+	@test -s $@ || { echo "$@: magic wrote no GDS" >&2; exit 1; }
+
+layout-png: build/layout/lusir_core.gds
+	$(PYTHON_EXE) layout/plot.py $< doc/lusir_core_layout.png
+
+core-metal:
+	{ echo "* Metal in series with R_G, written by layout/core_metal.py --param"; \
+	  python3 layout/core_metal.py --param; } >benches/core_metal.spice
 
 # Tests
 test:
