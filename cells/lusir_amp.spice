@@ -7,14 +7,10 @@ xcore IN S D1 FB CAP RANGE VDD VSS lusir_core
 xstage1 S D1 X VDD VSS PS PSC PT NS EN lusir_stage1
 xstage2 X OUT VDD VSS N2 lusir_stage2
 
-* estimated wire loads, 0.2 fF/um of metal 2 to 3 over field
-cws S VSS 200f
-cwd D1 VSS 150f
+* estimated wire loads, 0.2 fF/um of metal 2 to 3 over field; the core's
+* own nets come from its extracted layout
 cwx X VSS 60f
 cwo OUT VSS 100f
-cwf FB VSS 60f
-cwc CAP VSS 100f
-cwi IN VSS 150f
 cwps PS VSS 80f
 cwpc PSC VSS 80f
 cwpt PT VSS 60f
