@@ -12,8 +12,9 @@ rgate PIN IN {rg}
 .param fingers=992 finger_w=16 finger_l=0.5
 .param rg={(sw_rp1*finger_w/(12*finger_l) + sw_rcp1/2)/fingers}
 
-* CAP return: metal estimate, bond, capacitor ESR, 10 uF
-rcapmetal CAP CAPB 0.025
+* CAP return: drawn metal in series with R_G, bond, capacitor ESR, 10 uF
+.include $ROOT/benches/core_metal.spice
+rcapmetal CAP CAPB {rcapmetal}
 rbond CAPB CAPE 0.075
 resr CAPE CAPC 0.02
 cext CAPC 0 10u
