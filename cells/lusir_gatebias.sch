@@ -67,33 +67,34 @@ C {devices/lab_pin.sym} 580 600 0 1 {name=l_rd_B lab=VSS}
 T {drain near D1, so the
 replica's V_SD matches M1's} 680 580 0 0 0.2 0.2 {}
 T {error amplifier} 980 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1020 0 0 0 {name=t W=4 L=1 nf=1 mult=2 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1040 30 0 1 {name=l_t_D lab=TAIL}
-C {devices/lab_pin.sym} 1000 0 0 0 {name=l_t_G lab=PG}
-C {devices/lab_pin.sym} 1040 -30 0 1 {name=l_t_S lab=VDD}
-C {devices/lab_pin.sym} 1040 0 0 1 {name=l_t_B lab=VDD}
-T {20 uA tail} 1140 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1020 200 0 0 {name=i1 W=10 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1040 230 0 1 {name=l_i1_D lab=DA}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 0 0 0 {name=t W=10 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1040 -30 0 1 {name=l_t_D lab=TAIL}
+C {devices/lab_pin.sym} 1000 0 0 0 {name=l_t_G lab=N2}
+C {devices/lab_pin.sym} 1040 30 0 1 {name=l_t_S lab=VSS}
+C {devices/lab_pin.sym} 1040 0 0 1 {name=l_t_B lab=VSS}
+T {20 uA tail, one N2 unit} 1140 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1020 200 0 0 {name=i1 W=40 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1040 170 0 1 {name=l_i1_D lab=DA}
 C {devices/lab_pin.sym} 1000 200 0 0 {name=l_i1_G lab=VREF}
-C {devices/lab_pin.sym} 1040 170 0 1 {name=l_i1_S lab=TAIL}
-C {devices/lab_pin.sym} 1040 200 0 1 {name=l_i1_B lab=TAIL}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 200 0 0 {name=i2 W=10 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1460 230 0 1 {name=l_i2_D lab=E}
+C {devices/lab_pin.sym} 1040 230 0 1 {name=l_i1_S lab=TAIL}
+C {devices/lab_pin.sym} 1040 200 0 1 {name=l_i1_B lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 200 0 0 {name=i2 W=40 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1460 170 0 1 {name=l_i2_D lab=E}
 C {devices/lab_pin.sym} 1420 200 0 0 {name=l_i2_G lab=FVI}
-C {devices/lab_pin.sym} 1460 170 0 1 {name=l_i2_S lab=TAIL}
-C {devices/lab_pin.sym} 1460 200 0 1 {name=l_i2_B lab=TAIL}
-T {input pair} 1140 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1020 400 0 0 {name=l1 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1040 370 0 1 {name=l_l1_D lab=DA}
+C {devices/lab_pin.sym} 1460 230 0 1 {name=l_i2_S lab=TAIL}
+C {devices/lab_pin.sym} 1460 200 0 1 {name=l_i2_B lab=VSS}
+T {NMOS pair, so E can rise
+near VDD when GB must be high} 1140 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1020 400 0 0 {name=l1 W=20 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1040 430 0 1 {name=l_l1_D lab=DA}
 C {devices/lab_pin.sym} 1000 400 0 0 {name=l_l1_G lab=DA}
-C {devices/lab_pin.sym} 1040 430 0 1 {name=l_l1_S lab=VSS}
-C {devices/lab_pin.sym} 1040 400 0 1 {name=l_l1_B lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 400 0 0 {name=l2 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1460 370 0 1 {name=l_l2_D lab=E}
+C {devices/lab_pin.sym} 1040 370 0 1 {name=l_l1_S lab=VDD}
+C {devices/lab_pin.sym} 1040 400 0 1 {name=l_l1_B lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 400 0 0 {name=l2 W=20 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1460 430 0 1 {name=l_l2_D lab=E}
 C {devices/lab_pin.sym} 1420 400 0 0 {name=l_l2_G lab=DA}
-C {devices/lab_pin.sym} 1460 430 0 1 {name=l_l2_S lab=VSS}
-C {devices/lab_pin.sym} 1460 400 0 1 {name=l_l2_B lab=VSS}
+C {devices/lab_pin.sym} 1460 370 0 1 {name=l_l2_S lab=VDD}
+C {devices/lab_pin.sym} 1460 400 0 1 {name=l_l2_B lab=VDD}
 T {mirror load} 1140 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 600 0 0 {name=ce model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1460 570 0 1 {name=l_ce_c0 lab=E}
@@ -107,13 +108,13 @@ C {devices/lab_pin.sym} 1920 -30 0 1 {name=l_ib_S lab=VDD}
 C {devices/lab_pin.sym} 1920 0 0 1 {name=l_ib_B lab=VDD}
 T {follower bias, 40 uA: GB must source the R_B
 current (up to 26 uA) while the coupling capacitor charges} 2020 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 200 0 0 {name=fa W=20 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 200 0 0 {name=fa W=40 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1920 170 0 1 {name=l_fa_D lab=F}
 C {devices/lab_pin.sym} 1880 200 0 0 {name=l_fa_G lab=E}
 C {devices/lab_pin.sym} 1920 230 0 1 {name=l_fa_S lab=GB}
 C {devices/lab_pin.sym} 1920 200 0 1 {name=l_fa_B lab=VSS}
 T {keeps GB low-impedance} 2020 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 400 0 0 {name=fb W=10 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 400 0 0 {name=fb W=4 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1920 370 0 1 {name=l_fb_D lab=GB}
 C {devices/lab_pin.sym} 1880 400 0 0 {name=l_fb_G lab=F}
 C {devices/lab_pin.sym} 1920 430 0 1 {name=l_fb_S lab=VSS}
