@@ -96,10 +96,11 @@ C {devices/lab_pin.sym} 1420 400 0 0 {name=l_l2_G lab=DA}
 C {devices/lab_pin.sym} 1460 370 0 1 {name=l_l2_S lab=VDD}
 C {devices/lab_pin.sym} 1460 400 0 1 {name=l_l2_B lab=VDD}
 T {mirror load} 1140 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 600 0 0 {name=ce model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 600 0 0 {name=ce model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1460 570 0 1 {name=l_ce_c0 lab=E}
 C {devices/lab_pin.sym} 1460 630 0 1 {name=l_ce_c1 lab=VSS}
-T {pole at E} 1560 580 0 0 0.2 0.2 {}
+T {pole at E, 1.6 pF for the
+NMOS pair's higher g_m} 1560 580 0 0 0.2 0.2 {}
 T {flipped voltage follower} 1860 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 0 0 0 {name=ib W=4 L=1 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1920 30 0 1 {name=l_ib_D lab=F}
@@ -113,14 +114,15 @@ C {devices/lab_pin.sym} 1920 170 0 1 {name=l_fa_D lab=F}
 C {devices/lab_pin.sym} 1880 200 0 0 {name=l_fa_G lab=E}
 C {devices/lab_pin.sym} 1920 230 0 1 {name=l_fa_S lab=GB}
 C {devices/lab_pin.sym} 1920 200 0 1 {name=l_fa_B lab=VSS}
-T {keeps GB low-impedance} 2020 180 0 0 0.2 0.2 {}
+T {keeps GB low-impedance; wide,
+so E stays 0.3 V below VDD at ff_hot} 2020 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 400 0 0 {name=fb W=4 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1920 370 0 1 {name=l_fb_D lab=GB}
 C {devices/lab_pin.sym} 1880 400 0 0 {name=l_fb_G lab=F}
 C {devices/lab_pin.sym} 1920 430 0 1 {name=l_fb_S lab=VSS}
 C {devices/lab_pin.sym} 1920 400 0 1 {name=l_fb_B lab=VSS}
-T {GB sinks through here
-and reaches 0.1 V} 2020 380 0 0 0.2 0.2 {}
+T {GB sinks through here; narrow, so F keeps
+the follower saturated with GB at 0.65 V} 2020 380 0 0 0.2 0.2 {}
 T {off state} 2320 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2360 0 0 0 {name=oe W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2380 -30 0 1 {name=l_oe_D lab=E}
