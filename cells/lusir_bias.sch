@@ -48,7 +48,7 @@ C {devices/lab_pin.sym} 960 -1100 0 1 {name=l19 lab=VSS}
 C {devices/lab_pin.sym} 920 -1100 0 0 {name=l20 lab=IBIAS}
 T {PG line leg} 900 -1055 0 0 0.2 0.2 {}
 T {S source reference, one unit in a low-voltage cascode} 0 -890 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 60 -800 0 0 {name=ps1 W=30 L=3 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 60 -800 0 0 {name=ps1 W=60 L=6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 80 -770 0 1 {name=l21 lab=PA}
 C {devices/lab_pin.sym} 80 -830 0 1 {name=l22 lab=VDD}
 C {devices/lab_pin.sym} 80 -800 0 1 {name=l23 lab=VDD}
@@ -90,7 +90,7 @@ C {devices/lab_pin.sym} 560 -310 0 1 {name=l57 lab=VSS}
 C {devices/lab_pin.sym} 560 -340 0 1 {name=l58 lab=VSS}
 C {devices/lab_pin.sym} 520 -340 0 0 {name=l59 lab=N2}
 T {sink reference: replicas of I_S (8 units) and I_TOP (4 units) into 8 degenerated sink units, 2/25 of the sink, because the S replica's mismatch sets most of the output offset; its cascode gate NCR copies stage 1's NCL from VREF, so KB sits at D1 at every corner; the replicas take the unfiltered lines, equal to PS and PT at DC, so NSR settles with the mirrors and only the NS filter stands in the start-up} 0 -190 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 60 -100 0 0 {name=ks1 W=30 L=3 nf=1 mult=8 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 60 -100 0 0 {name=ks1 W=60 L=6 nf=1 mult=8 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 80 -70 0 1 {name=l60 lab=KA}
 C {devices/lab_pin.sym} 80 -130 0 1 {name=l61 lab=VDD}
 C {devices/lab_pin.sym} 80 -100 0 1 {name=l62 lab=VDD}
@@ -214,7 +214,7 @@ C {devices/lab_pin.sym} 1180 970 0 1 {name=l150 lab=VDD}
 C {devices/lab_pin.sym} 1180 1000 0 1 {name=l151 lab=VDD}
 C {devices/lab_pin.sym} 1140 1000 0 0 {name=l152 lab=EN}
 T {NCL replica: NCR = VREF - V_GS(nf) + V_GS(rn1) + V_GS(rn2) = VREF + V_GS(ml), with one S unit through two diodes and nf at 25 uA, each 20 units at the density of stage 1's ml and with its body on its source in a deep n-well} 0 -560 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 60 -450 0 0 {name=rfs W=30 L=3 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 60 -450 0 0 {name=rfs W=60 L=6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 80 -420 0 1 {name=l200 lab=NCR}
 C {devices/lab_pin.sym} 80 -480 0 1 {name=l201 lab=VDD}
 C {devices/lab_pin.sym} 80 -450 0 1 {name=l202 lab=VDD}

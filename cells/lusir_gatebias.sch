@@ -40,7 +40,7 @@ C {devices/lab_pin.sym} 120 560 0 1 {name=l_sb_B lab=VSS}
 T {switched off with
 the bias lines} 220 540 0 0 0.2 0.2 {}
 T {replica of M1} 520 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 0 0 0 {name=ra W=30 L=3 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 0 0 0 {name=ra W=60 L=6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 580 30 0 1 {name=l_ra_D lab=RA}
 C {devices/lab_pin.sym} 540 0 0 0 {name=l_ra_G lab=PS}
 C {devices/lab_pin.sym} 580 -30 0 1 {name=l_ra_S lab=VDD}

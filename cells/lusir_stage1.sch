@@ -15,7 +15,7 @@ C {devices/ipin.sym} -340 240 0 0 {name=p8 lab=PT sim_pinnumber=8}
 C {devices/ipin.sym} -340 280 0 0 {name=p9 lab=NS sim_pinnumber=9}
 C {devices/ipin.sym} -340 320 0 0 {name=p10 lab=EN sim_pinnumber=10}
 T {S source} 60 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 0 0 0 {name=ms W=30 L=3 nf=1 mult=96 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 0 0 0 {name=ms W=60 L=6 nf=1 mult=96 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 30 0 1 {name=l_ms_D lab=A}
 C {devices/lab_pin.sym} 80 0 0 0 {name=l_ms_G lab=PS}
 C {devices/lab_pin.sym} 120 -30 0 1 {name=l_ms_S lab=VDD}
@@ -30,7 +30,7 @@ C {devices/lab_pin.sym} 120 170 0 1 {name=l_msc_S lab=A}
 C {devices/lab_pin.sym} 120 200 0 1 {name=l_msc_B lab=VDD}
 T {cascode, one per unit} 220 180 0 0 0.2 0.2 {}
 T {cascode gate level shift} 520 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 0 0 0 {name=mfs W=30 L=3 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 0 0 0 {name=mfs W=60 L=6 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 580 30 0 1 {name=l_mfs_D lab=NCL}
 C {devices/lab_pin.sym} 540 0 0 0 {name=l_mfs_G lab=PS}
 C {devices/lab_pin.sym} 580 -30 0 1 {name=l_mfs_S lab=VDD}
