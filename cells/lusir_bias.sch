@@ -84,7 +84,7 @@ C {devices/lab_pin.sym} 560 -420 0 1 {name=l52 lab=N2}
 C {devices/lab_pin.sym} 560 -480 0 1 {name=l53 lab=VDD}
 C {devices/lab_pin.sym} 560 -450 0 1 {name=l54 lab=VDD}
 C {devices/lab_pin.sym} 520 -450 0 0 {name=l55 lab=PG}
-C {sky130_fd_pr/nfet_01v8.sym} 540 -340 0 0 {name=n2 W=10 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 540 -340 0 0 {name=n2 W=5 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 560 -370 0 1 {name=l56 lab=N2}
 C {devices/lab_pin.sym} 560 -310 0 1 {name=l57 lab=VSS}
 C {devices/lab_pin.sym} 560 -340 0 1 {name=l58 lab=VSS}

@@ -67,7 +67,7 @@ C {devices/lab_pin.sym} 580 600 0 1 {name=l_rd_B lab=VSS}
 T {drain near D1, so the
 replica's V_SD matches M1's} 680 580 0 0 0.2 0.2 {}
 T {error amplifier} 980 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1020 0 0 0 {name=t W=10 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 0 0 0 {name=t W=5 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 -30 0 1 {name=l_t_D lab=TAIL}
 C {devices/lab_pin.sym} 1000 0 0 0 {name=l_t_G lab=N2}
 C {devices/lab_pin.sym} 1040 30 0 1 {name=l_t_S lab=VSS}

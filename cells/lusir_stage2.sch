@@ -10,7 +10,8 @@ T {class-A driver, 1.8 mA for the 46 dB range's
 1 kohm load at 0.8 V peak-to-peak;
 L 1 for gain into the 1 kohm string} 120 -320 0 0 0.2 0.2 {}
 T {sink: 88 units mirrored from the 20 uA line,
-its gate driven from X through C_K as well} 120 -120 0 0 0.2 0.2 {}
+its gate driven from X through C_K as well;
+W 5 L 1, so C_K passes more of X to its gate} 120 -120 0 0 0.2 0.2 {}
 T {Sink drive} 120 40 0 0 0.2 0.2 {}
 T {C_K, 30 pF, three times the sink's gate: the sink then
 carries signal too, which doubles stage 2's gm and
@@ -28,7 +29,7 @@ C {devices/iopin.sym} -320 -300 0 0 {name=p4 lab=VSS sim_pinnumber=4}
 C {devices/ipin.sym} -320 -260 0 0 {name=p5 lab=N2 sim_pinnumber=5}
 C {devices/ipin.sym} -320 -220 0 0 {name=p6 lab=ENB sim_pinnumber=6}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -380 0 0 {name=MD W=20 L=1 nf=1 mult=120 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -180 0 0 {name=MK W=10 L=2 nf=1 mult=88 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -180 0 0 {name=MK W=5 L=1 nf=1 mult=88 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/res_generic_po.sym} 600 -380 2 0 {name=RZ W=2 L=4 mult=1 model=res_generic_po spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -180 0 0 {name=CC W=27 L=27 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -350 0 1 {name=l1 sig_type=std_logic lab=OUT}
@@ -54,12 +55,12 @@ T {KG clamp} 1000 40 0 0 0.2 0.2 {}
 T {back-to-back low-Vt diodes hold KG within about
 0.5 V of N2 after an overload; they carry nothing
 at the 10 mV that KG moves in normal use} 1000 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 140 0 0 {name=DK1 W=4 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 140 0 0 {name=DK1 W=20 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1020 110 0 1 {name=l_DK1_d sig_type=std_logic lab=KG}
 C {devices/lab_pin.sym} 980 140 0 0 {name=l_DK1_g sig_type=std_logic lab=KG}
 C {devices/lab_pin.sym} 1020 170 0 1 {name=l_DK1_s sig_type=std_logic lab=N2}
 C {devices/lab_pin.sym} 1020 140 0 1 {name=l_DK1_b sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 140 0 0 {name=DK2 W=4 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 140 0 0 {name=DK2 W=20 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1260 110 0 1 {name=l_DK2_d sig_type=std_logic lab=N2}
 C {devices/lab_pin.sym} 1220 140 0 0 {name=l_DK2_g sig_type=std_logic lab=N2}
 C {devices/lab_pin.sym} 1260 170 0 1 {name=l_DK2_s sig_type=std_logic lab=KG}

@@ -158,6 +158,28 @@ V_SD was made eight times wider, which lowers D1. The function bench now prints
 every stage-1 device's saturation margin. The smallest are the fold cascode
 at ss_cold (105 mV) and the sink at ss_hot (74 mV).
 
+THD46 at ff_hot
+---------------
+
+Once the gate-bias loop held S at mid-rail at ff_hot, thd46 there read
+-60.3 dB against -60 dB, with H2 at -60.7 dB (``signoff sim`` of the thd
+bench). The driver runs at only 0.42 V of V_SG when fast and hot, near weak
+inversion, and the share of X's swing that C_K passes to the sink's gate is
+what limits the push-pull action. The attempts at ff_hot:
+
+1. C_K from 30 pF to 45 pF: -61.8 dB; to 60 pF: -62.7 dB.
+2. Sink and N2 unit at W 5, L 1 in place of W 10, L 2 (a quarter of the gate,
+   so C_K passes more of X), C_K at 30 pF: -62.6 dB, thd60 -61.3 dB.
+3. The same with C_K at 45 pF: -63.5 dB, but the overload row read 1.97 V
+   at ff_cold, because KG swings further.
+4. Sink at W 3, L 0.6: -61.1 dB, as its lower output resistance cuts stage
+   2's gain.
+
+The second is kept, with the KG clamp diodes at W 20 to hold the overload
+row (1.92 V at ff_cold). The gate-bias tail, which copies the N2 unit, went
+to W 5, L 1 with it. thd46 is then -62.6 dB at ff_hot and -66.3 dB at
+ff_hot_rc_high, and pm46 at ff_cold is 64.0 deg.
+
 Fold headroom at fast and hot corners
 -------------------------------------
 
