@@ -7,9 +7,9 @@ documents. Each line below is a failing case that a reviewer could show, with
 its fix and the bench that now covers it. Rows 1 to 9 come from the first
 review, rows 10 to 12 from the second. Rows 13 to 16 were found at the review
 of the four-corner circuit against a fifth corner (ff, 1.62 V, 105 C), and
-rows 17 to 21 at the reading of the changed output stage, which saw only the
-specification and the changed plan and worked by hand arithmetic and
-single-device runs.
+rows 17 to 21 at the reading of the changed output stage and rows 22 to 30 at
+the reading of the changed stage 1. Each reading saw only the specification
+and the changed plan, and worked by hand arithmetic and single-device runs.
 
 .. list-table::
    :header-rows: 1
@@ -180,3 +180,71 @@ single-device runs.
      - The design note and the schematic's comment say so, so that nobody
        tunes C_K for a cancellation it cannot reach.
      - design notes, THD in the 46 dB range
+   * - 22
+     - OUT's offset budget of 100 mV at 3 sigma is missed at every corner:
+       the S-source units and their eight replicas give 85 to 123 mV at
+       3 sigma before any systematic term.
+     - moderate
+     - Every unit on the PS line is W 60, L 6, four times the gate at the same
+       W/L. Over 30 samples the offset went from -63/+69 mV to -21/+42 mV at
+       tt, and to -44/+27 mV at ss_cold.
+     - ac bench, row out_offset_mismatch at tt; ``signoff sim`` of the ac
+       bench at ss_cold for the other corner
+   * - 23
+     - The NCL feed, read as cascoded like the S source, has 0.30 V at ss_cold
+       where it needs 0.42 V, and gives 1 uA a unit less than its replicas.
+     - moderate
+     - None needed. The feed in the circuit is four plain S-source units with
+       no cascode, and they keep 84 mV of margin at ss_cold. Their current
+       against the cascoded replicas is part of the measured offset.
+     - function bench, row stage1_margin (the feed is listed)
+   * - 24
+     - The NS filter resistor alone adds 0.11 to 0.17 to F - 1, above the
+       plan's 0.05 for every gate line together.
+     - moderate
+     - None. A quieter line needs more than 1.3 nF of filter within the
+       start-up row. The binding NF holds at every corner (5.72 dB at
+       ff_hot), and the 3 dB stretch stays unmet.
+     - noise and startup benches at every corner
+   * - 25
+     - The noise budget was not recomputed for the changed stage.
+     - moderate
+     - The design notes carry the ``.noise`` breakdown at tt.
+     - design notes, degenerated folding sink
+   * - 26
+     - The fold cascode at L = 3 um puts the fold's -45 degree point at 33 to
+       53 MHz, below the plan's rule of eight times the crossover, for 4 to
+       6 degrees of margin.
+     - moderate
+     - None. The loop bench measures the margin with that cascode: pm46 is
+       61.4 deg at ff_cold, against 50 deg.
+     - loop bench, pm46 and pm60 at every corner
+   * - 27
+     - D1 follows S with a gain of only 0.83 to 0.85, because the fold
+       cascode's body is on VSS, which leaves about -0.1 dB of gain error.
+     - minor
+     - None. The gain rows hold it (46.12 to 46.24 dB and 59.89 to
+       60.08 dB), and the 33rd unit of R_G centres both ranges.
+     - ac bench, gain46 and gain60 at every corner and under mismatch
+   * - 28
+     - With EN rising and CAP charged, the S source turns on before the
+       slower NS line, so 2.5 mA flows into CAP for tens of microseconds and
+       OUT stays at a rail for about 0.5 ms.
+     - minor
+     - None yet. No row covers the recovery after EN, and it is a figure for
+       the datasheet.
+     - the datasheet's recovery run, not yet built
+   * - 29
+     - If the sink reference's cascode had its body in the deep n-well, its
+       drain would sit 0.11 to 0.14 V above D1 and leave 5 uA of residue.
+     - minor
+     - None needed. The reference cascode has its body on VSS, as the fold
+       cascode does.
+     - function and ac benches (offset)
+   * - 30
+     - The changed plan's figures were inconsistent: the sink carries
+       2.875 mA (100 S units and 50 top units), not 2.7 mA, and D1 at ff_hot
+       was 0.44 V only while the gate bias still saturated there.
+     - minor
+     - The README and the design notes give the figures of the final run.
+     - function bench prints D1 and S at every corner
