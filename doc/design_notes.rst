@@ -347,3 +347,83 @@ bench now runs an ac point at 100 kHz in each range and sets the input to
 thd_level46 and thd_level60 hold the level to 0.8 V within 1%. At ss_hot the
 corrected level moved THD46 from -59.55 dB to -59.91 dB (``signoff sim
 signoff/lusir.toml thd --corner ss_hot``).
+
+Gate-bias loop out of range at fast and hot corners
+---------------------------------------------------
+
+At ff_hot M1's V_SG is only 0.16 V, so GB must reach 0.65 V, and the low-Vt
+follower then needs E near 1.23 V. The error amplifier had a low-Vt PMOS
+pair, whose output cannot rise much above FVI plus one threshold (about
+1.05 V there). E stopped at 1.153 V, GB at 0.545 V, and the replica source
+sat 99 mV below VREF. S and OUT fell to 0.71 V and 0.69 V, thd46 and thd60
+read -56 dB and -47.5 dB, and the fvf bench found no crossover. At
+tt_hot_low_supply the loop gain at 10 Hz was 6 dB. The same pair also left
+its tail near triode at tt and ss_cold, because the pair's V_SG and the tail
+together had to fit in half the supply.
+
+The pair is now low-Vt NMOS (40/2) on one N2 unit (20 uA), with a low-Vt
+PMOS mirror (20/2) to VDD, so E can rise to about 0.2 V below VDD. The
+follower went from 20 to 40 um to lower its V_GS, and the shunt device from
+10/0.5 to 4/0.5, so F sits high enough to keep the follower saturated with GB
+at 0.65 V. The pole capacitor went from 20x20 to 28x28 um because the pair's
+g_m is higher. The steps, with the fvf bench unless noted:
+
+=====================================================  ==================================
+Change                                                 Figure
+=====================================================  ==================================
+none                                                   ff_hot no crossover, 10 Hz gain
+                                                       -7.1 dB, ss_hot 23.4 dB
+native follower (nfet_03v3_nvt), device sweep only     V_GS -0.21 to 0.33 V, needs F
+                                                       0.3 V above GB, not used
+NMOS pair, tail of two N2 units, shunt 5/0.5           ``.op`` at ff_hot: FVO -3.2 mV,
+                                                       follower margin 8 mV
+one N2 unit, shunt 4/0.5                               10 Hz gain 32.9 to 37.0 dB,
+                                                       pm 64.2 deg at ff_cold
+pole capacitor 28x28 um                                pm 71.4 to 77.1 deg
+=====================================================  ==================================
+
+With that circuit FVO was within 1.2 mV of VREF at the five corners and the
+first four crossings (``.op`` of the amplifier with FVO tied to FVI). At
+ff_hot S was 0.814 V, OUT 0.837 V and GB 0.649 V.
+
+Drawn core
+----------
+
+The core (M1, the gain string and the range switch) is drawn by
+layout/lusir_core.tcl from the kit's device generators. M1 is 16 rows of 62
+fingers, each row one generator device of 64 fingers whose two end fingers
+are dummies with gate, drain and source on S. Every finger is contacted at
+both ends with one contact, as the gate-resistance formula in the bench
+fixture assumes. R_G is one row of 33 units under stacked metal 2 to 5 straps
+fed from the middle, and R_F and R_B share one row of 40 units in which every
+fifth unit belongs to R_B, so both strings have one centroid. The switch's
+NMOS devices sit in a deep n-well whose ring is tied to VDD.
+
+The first extractions did not match the schematic: S was shorted to B and
+RANGE to RB. Small devices had been centred on their bounding box, which is
+not symmetric about the device, and they are now placed by the generator's
+FIXED_BBOX. Two more slips followed. An integer division in Tcl misplaced the
+wiring of the 1 um DN, and the SN gate bar missed its last contact because
+the generator spreads L 0.15 fingers to a 0.48 um pitch. DRC then flagged
+metal 1 area on unused gate pads, poly.9 spacing on the plain poly dummies of
+the string (moved to 0.48 um), and via1 overlap on the switch stripes. All
+were fixed in the script, and ``signoff run signoff/lusir_core.toml`` now
+passes DRC in Magic and KLayout and the LVS match.
+
+The metal in series with R_G is computed from the strap sizes by
+layout/core_metal.py and written as a parameter of the kit's sheet and via
+resistances into benches/core_metal.spice: 43.0 mohm at typical, 31.4 mohm
+with res low and 57.5 mohm with res high, against the 25 mohm estimate that
+the benches carried before. The string bench on the extracted core gives
+ratio60 = 60.404 dB and ratio46 = 46.482 dB at tt. In the whole amplifier at
+tt the extracted core gave the same gain60 and NF as the schematic core
+within 0.005 dB.
+
+Two parts of the drawing are not in any simulation. Each resistor unit's
+head holds about 2 um of poly before its contact row, which by the
+generator's geometry adds about 42 ohm a unit (27%) that neither the model
+nor the extraction sees. The ratio holds because every unit is the same, but
+R_G is then nearer 6.0 ohm than 4.7 ohm, which raises its noise share. The
+IN distribution metal adds an estimated 0.5 to 0.8 ohm to the gate
+resistance, which the formula leaves out. Both are estimates from the
+drawing, not computed by a script.
