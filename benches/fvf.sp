@@ -6,7 +6,7 @@ LUSIR fvf: return ratio of the gate-bias loop at its port pair
 vdd VDD 0 {vdd}
 ven ENS 0 {vdd}
 vsrc SRC 0 dc 0
-xdut VDD 0 IN OUT OUT CAP IBIAS EN RANGE FVO FVI lusir_amp
+xdut VDD 0 IN OUT OUT CAP IBIAS EN RANGE FVO FVI SG SG lusir_amp
 
 * double injection, as in the loop bench: vprobe from FVO to FVI
 vprobe FVI FVO dc 0 ac 0

@@ -6,7 +6,7 @@ LUSIR loop: return ratio of the main loop at the FB pair, both ranges
 vdd VDD 0 {vdd}
 ven ENS 0 {vdd}
 vsrc SRC 0 dc 0
-xdut VDD 0 IN OUT FB CAP IBIAS EN RANGE FV FV lusir_amp
+xdut VDD 0 IN OUT FB CAP IBIAS EN RANGE FV FV SG SG lusir_amp
 
 * double injection at the break: vprobe from OUT to FB, iprobe into OUT
 vprobe FB OUT dc 0 ac 0

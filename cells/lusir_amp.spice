@@ -1,8 +1,8 @@
 * LUSIR amplifier with its two loops open at port pairs
-.subckt lusir_amp VDD VSS IN OUT FB CAP IBIAS EN RANGE FVO FVI
+.subckt lusir_amp VDD VSS IN OUT FB CAP IBIAS EN RANGE FVO FVI SGO SGI
 
 xbias IBIAS EN VDD VSS PS PSC PT NS N2 PG ENB VREF lusir_bias
-xgatebias IN VDD VSS PS PSC PG N2 ENB FVO FVI VREF lusir_gatebias
+xgatebias IN VDD VSS PS PSC PG N2 ENB FVO FVI VREF SGO SGI lusir_gatebias
 xcore IN S D1 FB CAP RANGE VDD VSS lusir_core
 xstage1 S D1 X VDD VSS PS PSC PT NS EN lusir_stage1
 xstage2 X OUT VDD VSS N2 ENB lusir_stage2

@@ -15,6 +15,8 @@ C {devices/ipin.sym} -340 240 0 0 {name=p8 lab=ENB sim_pinnumber=8}
 C {devices/opin.sym} -460 280 0 0 {name=p9 lab=FVO sim_pinnumber=9}
 C {devices/ipin.sym} -340 320 0 0 {name=p10 lab=FVI sim_pinnumber=10}
 C {devices/opin.sym} -340 360 0 0 {name=p11 lab=VREF sim_pinnumber=11}
+C {devices/opin.sym} -460 400 0 0 {name=p12 lab=SGO sim_pinnumber=12}
+C {devices/ipin.sym} -340 440 0 0 {name=p13 lab=SGI sim_pinnumber=13}
 T {mid-rail reference} 60 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 0 0 0 {name=st W=20 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 30 0 1 {name=l_st_D lab=RT}
@@ -107,8 +109,9 @@ C {devices/lab_pin.sym} 1920 30 0 1 {name=l_ib_D lab=F}
 C {devices/lab_pin.sym} 1880 0 0 0 {name=l_ib_G lab=PG}
 C {devices/lab_pin.sym} 1920 -30 0 1 {name=l_ib_S lab=VDD}
 C {devices/lab_pin.sym} 1920 0 0 1 {name=l_ib_B lab=VDD}
-T {follower bias, 40 uA: GB must source the R_B
-current (up to 26 uA) while the coupling capacitor charges} 2020 -20 0 0 0.2 0.2 {}
+T {follower bias, 40 uA, less 7.5 uA for the level shift:
+GB must source GB/R_B (up to 23 uA at ff, 1.98 V, 105 C)
+while the coupling capacitor charges} 2020 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 200 0 0 {name=fa W=40 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1920 170 0 1 {name=l_fa_D lab=F}
 C {devices/lab_pin.sym} 1880 200 0 0 {name=l_fa_G lab=E}
@@ -118,11 +121,12 @@ T {keeps GB low-impedance; wide,
 so E stays 0.3 V below VDD at ff_hot} 2020 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 400 0 0 {name=fb W=4 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1920 370 0 1 {name=l_fb_D lab=GB}
-C {devices/lab_pin.sym} 1880 400 0 0 {name=l_fb_G lab=F}
+C {devices/lab_pin.sym} 1880 400 0 0 {name=l_fb_G lab=SGI}
 C {devices/lab_pin.sym} 1920 430 0 1 {name=l_fb_S lab=VSS}
 C {devices/lab_pin.sym} 1920 400 0 1 {name=l_fb_B lab=VSS}
-T {GB sinks through here; narrow, so F keeps
-the follower saturated with GB at 0.65 V} 2020 380 0 0 0.2 0.2 {}
+T {GB sinks through here; its gate sits one
+level shift below F, so F - GB keeps the
+follower saturated with GB at 0.83 V} 2020 380 0 0 0.2 0.2 {}
 T {off state} 2320 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2360 0 0 0 {name=oe W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2380 -30 0 1 {name=l_oe_D lab=E}
@@ -137,9 +141,32 @@ C {devices/lab_pin.sym} 2380 200 0 1 {name=l_of_B lab=VSS}
 T {hold E and F low
 when disabled} 2480 80 0 0 0.2 0.2 {}
 T {gate feed} 2320 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2380 400 2 0 {name=rg W=1 L=60 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2380 400 2 0 {name=rg W=1 L=126 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2380 370 0 1 {name=l_rg_M lab=GB}
 C {devices/lab_pin.sym} 2380 430 0 1 {name=l_rg_P lab=IN}
 C {devices/lab_pin.sym} 2400 400 0 1 {name=l_rg_B lab=VSS}
-T {R_B, about 20 kohm,
-to M1's gate} 2480 380 0 0 0.2 0.2 {}
+T {R_B, about 40 kohm, so the follower can source
+GB/R_B while the coupling capacitor charges} 2480 380 0 0 0.2 0.2 {}
+T {level shift to the shunt's gate} 2860 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2920 0 2 0 {name=rl W=1 L=105 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2920 -30 0 1 {name=l_rl_M lab=F}
+C {devices/lab_pin.sym} 2920 30 0 1 {name=l_rl_P lab=SGO}
+C {devices/lab_pin.sym} 2940 0 0 1 {name=l_rl_B lab=VSS}
+T {0.27 V at 7.5 uA: F clears GB by the shift
+where the shunt's V_GS is low and GB high} 3020 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2920 200 0 0 {name=cl model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2920 170 0 1 {name=l_cl_c0 lab=F}
+C {devices/lab_pin.sym} 2920 230 0 1 {name=l_cl_c1 lab=SGO}
+T {bypass, about ten times the shunt's gate,
+so the shift adds no pole to the inner loop} 3020 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2900 400 0 0 {name=ls W=5 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2920 370 0 1 {name=l_ls_D lab=SGO}
+C {devices/lab_pin.sym} 2880 400 0 0 {name=l_ls_G lab=N2}
+C {devices/lab_pin.sym} 2920 430 0 1 {name=l_ls_S lab=VSS}
+C {devices/lab_pin.sym} 2920 400 0 1 {name=l_ls_B lab=VSS}
+T {7.5 uA, an N2 unit four times longer} 3020 380 0 0 0.2 0.2 {}
+T {inner-loop compensation, 0.25 pF: puts the
+follower-shunt crossover well below GB's pole} 3020 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2920 600 0 0 {name=cf model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2920 570 0 1 {name=l_cf_c0 lab=F}
+C {devices/lab_pin.sym} 2920 630 0 1 {name=l_cf_c1 lab=VSS}
