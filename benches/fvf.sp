@@ -14,6 +14,12 @@ iprobe 0 FVO dc 0 ac 0
 
 .control
 set num_threads=1
+
+* replica source against VREF
+op
+let fvo_error_mv = (v(fvo) - v(xdut.vref))*1000
+print fvo_error_mv
+
 alter vprobe ac = 1
 alter iprobe ac = 0
 ac dec 20 10 1g
