@@ -6,7 +6,7 @@ LUSIR fvf: return ratio of the gate-bias loop at its port pair
 vdd VDD 0 {vdd}
 ven ENS 0 {vdd}
 vsrc SRC 0 dc 0
-xdut VDD 0 IN OUT OUT CAP IBIAS EN RANGE FVO FVI lusir_amp
+xdut VDD 0 IN OUT OUT CAP IBIAS EN RANGE FVO FVI SG SG lusir_amp
 
 * double injection, as in the loop bench: vprobe from FVO to FVI
 vprobe FVI FVO dc 0 ac 0
@@ -14,6 +14,12 @@ iprobe 0 FVO dc 0 ac 0
 
 .control
 set num_threads=1
+
+* replica source against VREF
+op
+let fvo_error_mv = (v(fvo) - v(xdut.vref))*1000
+print fvo_error_mv
+
 alter vprobe ac = 1
 alter iprobe ac = 0
 ac dec 20 10 1g
