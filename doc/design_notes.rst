@@ -427,3 +427,54 @@ R_G is then nearer 6.0 ohm than 4.7 ohm, which raises its noise share. The
 IN distribution metal adds an estimated 0.5 to 0.8 ohm to the gate
 resistance, which the formula leaves out. Both are estimates from the
 drawing, not computed by a script.
+
+Gate-bias shunt out of its range
+--------------------------------
+
+In the FVF the follower passes the whole F current to GB and the shunt
+returns it to VSS, so with the shunt's gate on F, GB could never rise above
+the shunt's V_GS at 40 uA. At ff, 1.98 V and 105 C the replica needs GB at
+0.838 V, but that V_GS is 0.77 V, so GB stopped at 0.78 V with E at 1.90 V.
+FVO sat 52 mV below VREF and the fvf bench found no crossover. A different
+shunt alone cannot serve both ends, because at ss_cold GB is 0.17 V and F
+must stay within the follower's reach.
+
+The shunt's gate now sits below F by a level shift. A res_high_po of about
+34 kohm carries 7.5 uA from an N2 unit four times longer, and 0.2 pF bypasses
+it. The shift is 0.22 V to 0.31 V over the corners, F clears GB by 0.16 V at
+ff, 1.98 V and 105 C, and the follower's current source keeps 0.22 V of
+margin at ss_hot.
+
+The follower and the shunt form a loop of their own, which the FVO/FVI pair
+does not open. It is opened at the SGO/SGI pair, which lusir ties, and the
+shunt bench reads it by double injection. The old circuit had 30 to 34
+degrees at four corners, crossing near 1 GHz against GB's pole. With 0.25 pF
+at F the crossover is 115 to 210 MHz and the margin 72.7 degrees or more.
+
+At start-up the coupling capacitor begins at 0 V, so GB sources GB/R_B while
+IN charges. With 19 kohm that reached 46 uA at ff, 1.98 V and 105 C, more
+than the follower's 40 uA, and at ff_hot GB sat 3.2% low at 500 us. The
+startup bench could not see it, because it took each line's final value from
+the record's end at 1.5 ms, where GB still sagged. The bench now takes the
+final values from the operating point at full supply. R_B is 40 kohm, so GB
+is within 0.4% of its operating point by 500 us everywhere, and IN's time
+constant is about 40 ms. The steps (``signoff sim`` on the schematic):
+
+===================================================  ======================================
+Change                                               Figure
+===================================================  ======================================
+none                                                 ff_hot_high_supply: FVO -52.2 mV, no
+                                                     crossover; inner loop 29.7 to 52.7 deg
+shift of 140 squares, R_B 40 kohm, no capacitor      GB 0.838 V at ff_hot_high_supply, but
+at F                                                 F 1.23 V at ss_cold; inner loop 37 deg
+shift of 90 squares, 0.25 pF at F                    inner loop 72.5 to 79.0 deg, follower
+                                                     margin 36 mV at ff_hot_high_supply
+shift of 105 squares (kept)                          follower margin 70 mV there
+input pair twice as wide (undone)                    tail V_DS at ss_cold +23 mV, outer
+                                                     loop -4 deg
+===================================================  ======================================
+
+Rows of the project's own hold the case: gatebias_error and gatebias_gain at
+every corner, pm_gatebias_shunt for the inner loop, and
+gatebias_error_high_supply and pm_gatebias_high_supply at ff_hot with the
+supply at 1.98 V.

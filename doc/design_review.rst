@@ -7,8 +7,9 @@ documents. Each line below is a failing case that a reviewer could show, with
 its fix and the bench that now covers it. Rows 1 to 9 come from the first
 review, rows 10 to 12 from the second. Rows 13 to 16 were found at the review
 of the four-corner circuit against a fifth corner (ff, 1.62 V, 105 C), and
-rows 17 to 21 at the reading of the changed output stage and rows 22 to 30 at
-the reading of the changed stage 1. Each reading saw only the specification
+rows 17 to 21 at the reading of the changed output stage, rows 22 to 30 at
+the reading of the changed stage 1 and rows 31 to 35 at the reading of the
+changed gate bias. Each reading saw only the specification
 and the changed plan, and worked by hand arithmetic and single-device runs.
 
 .. list-table::
@@ -248,3 +249,43 @@ and the changed plan, and worked by hand arithmetic and single-device runs.
      - minor
      - The README and the design notes give the figures of the final run.
      - function bench prints D1 and S at every corner
+   * - 31
+     - At ff, 1.98 V, 105 C, GB must reach 0.83 V but cannot rise above F,
+       the shunt's V_GS of 0.77 V. The gate-bias loop has no gain and FVO
+       sits 52 mV low.
+     - serious
+     - The shunt's gate sits 0.22 to 0.31 V below F through a bypassed
+       resistor fed from an N2 unit. GB reaches 0.838 V there.
+     - fvf bench, rows gatebias_error_high_supply and
+       pm_gatebias_high_supply, and the ff_hot_high_supply crossing
+   * - 32
+     - With IN at 0 V after a supply ramp, GB must source up to 46.5 uA
+       through R_B, more than the follower's 40 uA. GB sat 3.2% low at 500 us
+       at ff_hot, unseen because the bench took its final value at 1.5 ms.
+     - moderate
+     - R_B is 40 kohm, and the startup bench takes the final values from the
+       operating point at full supply.
+     - startup bench at every corner
+   * - 33
+     - The follower-shunt loop inside the FVF had 30 to 34 degrees at four
+       corners, and no port pair opened it.
+     - moderate
+     - The SGO/SGI pair opens it, and 0.25 pF at F gives 72.7 degrees or
+       more.
+     - shunt bench, row pm_gatebias_shunt at every corner
+   * - 34
+     - The diode on the replica's drain does not track D1, so the replica's
+       V_SD spans 0.28 to 0.34 V over the corners and moves OUT's DC point by
+       up to 20 mV, against the plan's 10 mV for the replica.
+     - minor
+     - None. OUT's offset from S is held by its own row, and FVO sits
+       within 1.3 mV of VREF.
+     - ac bench, row out_offset_mismatch; fvf bench, row gatebias_error
+   * - 35
+     - The error amplifier's tail has 0.23 V at ss_cold and carries 95% of
+       its current.
+     - minor
+     - None. The tail sets only the pair's g_m, and FVO is within 0.01 mV of
+       VREF there. A pair twice as wide gained 23 mV of V_DS and cost
+       4 degrees.
+     - fvf bench at ss_cold

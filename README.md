@@ -41,7 +41,7 @@ source carries the signal.
 | Pin | Type | Function |
 |---|---|---|
 | VDD, VSS | supply | 1.62 V to 1.98 V |
-| IN | analog input | M1's gate; DC from GB through R_B (19 kohm), signal through an off-chip coupling capacitor |
+| IN | analog input | M1's gate; DC from GB through R_B (40 kohm), signal through an off-chip coupling capacitor |
 | OUT | analog output | DC near VDD/2, 0.8 V peak-to-peak |
 | CAP | analog | ground leg of the string, 10 uF to VSS off chip; left open, the loop has unity feedback and oscillates |
 | IBIAS | analog input | 10 uA into the pin |
