@@ -278,9 +278,9 @@ and the changed plan, and worked by hand arithmetic and single-device runs.
        V_SD spans 0.28 to 0.34 V over the corners and moves OUT's DC point by
        up to 20 mV, against the plan's 10 mV for the replica.
      - minor
-     - None. OUT's offset from S is held by its own row, and FVO sits
-       within 1.3 mV of VREF.
-     - ac bench, row out_offset_mismatch; fvf bench, row gatebias_error
+     - None. It moves S and OUT together by 20 mV at most, inside the room
+       that the output swing leaves. No row holds S against VDD/2 directly.
+     - function bench, which prints S and OUT at every corner
    * - 35
      - The error amplifier's tail has 0.23 V at ss_cold and carries 95% of
        its current.
