@@ -33,6 +33,10 @@ foreach node PS PSC PT NS N2 PG xgatebias.GB
     echo "startup: $node never settled or the measure failed"
     let settle = 1
   end
+  if excess[length(excess)-1] > 0
+    echo "startup: $node is still outside 2% of its operating point at the record's end"
+    let settle = 1
+  end
   if last_out > settle
     let settle = last_out
   end
