@@ -15,8 +15,9 @@ CROSSINGS = [
     ("ff_hot_rc_high", "ff, 1.62 V, 105 C, res and cap high"),
     ("ss_hot_high_supply_rc_low", "ss, 1.98 V, 105 C, res and cap low"),
     ("tt_hot_low_supply", "tt, 1.62 V, 105 C, res and cap typical"),
+    ("ff_hot_high_supply", "ff, 1.98 V, 105 C, res and cap low"),
 ]
-BENCHES = ["function", "ac", "noise", "thd", "loop", "fvf", "startup"]
+BENCHES = ["function", "ac", "noise", "thd", "loop", "fvf", "shunt", "startup"]
 
 # Rows that the specification sets at typical only
 TYPICAL_ONLY = {"function_typ", "nf_stretch", "power"}
