@@ -23,31 +23,31 @@ ss, 1.62 V, -40 C, res and cap low.
      - Verdict
    * - function
      - function
-     - 0.7686769 V (at least 0.755, at most 0.848)
+     - 0.7997804 V (at least 0.755, at most 0.848)
      - met on the schematic
    * - function
      - stage1_margin
-     - 87.63383 mV (at least 50)
+     - 84.69991 mV (at least 50)
      - met on the schematic
    * - ac
      - gain46
-     - 45.9842 dB (at least 45.5, at most 46.5)
+     - 46.18442 dB (at least 45.5, at most 46.5)
      - met on the schematic
    * - ac
      - gain60
-     - 59.68969 dB (at least 59.5, at most 60.5)
+     - 60.01335 dB (at least 59.5, at most 60.5)
      - met on the schematic
    * - ac
      - bw46
-     - 11498.59 kHz (at least 500)
+     - 21013.35 kHz (at least 500)
      - met on the schematic
    * - ac
      - bw60
-     - 2698.269 kHz (at least 500)
+     - 3146.087 kHz (at least 500)
      - met on the schematic
    * - noise
      - nf
-     - 5.085672 dB (at most 7)
+     - 4.149879 dB (at most 7)
      - met on the schematic
    * - noise
      - gate_resistance
@@ -59,39 +59,59 @@ ss, 1.62 V, -40 C, res and cap low.
      - met on the schematic
    * - thd
      - thd46
-     - -64.425 dB (at most -60)
+     - -79.118 dB (at most -60)
      - met on the schematic
    * - thd
      - thd60
-     - -58.713 dB (at most -50)
+     - -74.137 dB (at most -50)
      - met on the schematic
    * - thd
      - thd_level46
-     - 0.7995 V (at least 0.792, at most 0.808)
+     - 0.7999 V (at least 0.792, at most 0.808)
      - met on the schematic
    * - thd
      - thd_level60
-     - 0.7993 V (at least 0.792, at most 0.808)
+     - 0.7998 V (at least 0.792, at most 0.808)
      - met on the schematic
    * - loop
      - pm46
-     - 74.1175 deg (at least 50)
+     - 60.229 deg (at least 50)
      - met on the schematic
    * - loop
      - pm60
-     - 84.97715 deg (at least 50)
+     - 83.54936 deg (at least 50)
      - met on the schematic
    * - fvf
      - pm_gatebias
-     - 88.65955 deg (at least 50)
+     - 73.8857 deg (at least 50)
+     - met on the schematic
+   * - fvf
+     - gatebias_error
+     - -0.01782631 mV (at least -5, at most 5)
+     - met on the schematic
+   * - fvf
+     - gatebias_gain
+     - 35.92504 dB (at least 25)
+     - met on the schematic
+   * - fvf
+     - gatebias_error_high_supply
+     - 1.526702 mV (at least -5, at most 5)
+     - met on the schematic
+   * - fvf
+     - pm_gatebias_high_supply
+     - 73.2426 deg (at least 50)
+     - met on the schematic
+   * - shunt
+     - pm_gatebias_shunt
+     - 75.5137 deg (at least 50)
      - met on the schematic
    * - startup
      - startup
-     - 273.1981 us (at most 500)
+     - 245.3522 us (at most 500)
      - met on the schematic
    * - startup
      - switch_junctions
-     - 2.31437 mV (at most 300)
+     - 3.240735 mV (at most 300)
      - met on the schematic
 
 ff_hot_rc_high
@@ -109,40 +129,32 @@ ff, 1.62 V, 105 C, res and cap high.
      - Verdict
    * - function
      - function
-     - 0.00136715 V (at least 0.755, at most 0.848)
-     - missed on the schematic
+     - 0.791897 V (at least 0.755, at most 0.848)
+     - met on the schematic
    * - function
      - stage1_margin
-     - -167.5789 mV (at least 50)
-     - missed on the schematic
-   * - function
-     - (run)
-     - row stage1_margin, missed on the schematic: -167.5789 mV (at least 50)
-     - failed to run
+     - 90.70558 mV (at least 50)
+     - met on the schematic
    * - ac
      - gain46
-     - 43.87162 dB (at least 45.5, at most 46.5)
-     - missed on the schematic
+     - 46.16681 dB (at least 45.5, at most 46.5)
+     - met on the schematic
    * - ac
      - gain60
-     - 4.660659 dB (at least 59.5, at most 60.5)
-     - missed on the schematic
+     - 59.93733 dB (at least 59.5, at most 60.5)
+     - met on the schematic
    * - ac
      - bw46
-     - 2099.759 kHz (at least 500)
+     - 12904.72 kHz (at least 500)
      - met on the schematic
    * - ac
      - bw60
-     - 10212.33 kHz (at least 500)
+     - 1891.602 kHz (at least 500)
      - met on the schematic
-   * - ac
-     - (run)
-     - row bw60, met on the schematic: 10212.33 kHz (at least 500)
-     - failed to run
    * - noise
      - nf
-     - 13.99543 dB (at most 7)
-     - missed on the schematic
+     - 5.250561 dB (at most 7)
+     - met on the schematic
    * - noise
      - gate_resistance
      - 0.2648858 ohm (at most 5)
@@ -151,57 +163,61 @@ ff, 1.62 V, 105 C, res and cap high.
      - noise_source_share
      - 0.9999997 (at least 0.999, at most 1.001)
      - met on the schematic
-   * - noise
-     - (run)
-     - row noise_source_share, met on the schematic: 0.9999997 (at least 0.999, at most 1.001)
-     - failed to run
    * - thd
      - thd46
-     - -9.481 dB (at most -60)
-     - missed on the schematic
+     - -66.321 dB (at most -60)
+     - met on the schematic
    * - thd
      - thd60
-     - -7.361 dB (at most -50)
-     - missed on the schematic
+     - -61.672 dB (at most -50)
+     - met on the schematic
    * - thd
      - thd_level46
-     - 0.5353 V (at least 0.792, at most 0.808)
-     - missed on the schematic
+     - 0.7997 V (at least 0.792, at most 0.808)
+     - met on the schematic
    * - thd
      - thd_level60
-     - 2.0317 V (at least 0.792, at most 0.808)
-     - missed on the schematic
-   * - thd
-     - (run)
-     - row thd_level60, missed on the schematic: 2.0317 V (at least 0.792, at most 0.808)
-     - failed to run
+     - 0.7989 V (at least 0.792, at most 0.808)
+     - met on the schematic
    * - loop
      - pm46
-     - 1 of 1 runs gave no value:
-     - not measured
+     - 64.8818 deg (at least 50)
+     - met on the schematic
    * - loop
      - pm60
-     - 1 of 1 runs gave no value:
-     - not measured
-   * - loop
-     - (run)
-     - row pm60, not measured: 1 of 1 runs gave no value:
-     - failed to run
+     - 85.965 deg (at least 50)
+     - met on the schematic
    * - fvf
      - pm_gatebias
-     - 1 of 1 runs gave no value:
-     - not measured
+     - 75.153 deg (at least 50)
+     - met on the schematic
    * - fvf
-     - (run)
-     - row pm_gatebias, not measured: 1 of 1 runs gave no value:
-     - failed to run
+     - gatebias_error
+     - -0.8072088 mV (at least -5, at most 5)
+     - met on the schematic
+   * - fvf
+     - gatebias_gain
+     - 34.13605 dB (at least 25)
+     - met on the schematic
+   * - fvf
+     - gatebias_error_high_supply
+     - 0.9642108 mV (at least -5, at most 5)
+     - met on the schematic
+   * - fvf
+     - pm_gatebias_high_supply
+     - 74.1694 deg (at least 50)
+     - met on the schematic
+   * - shunt
+     - pm_gatebias_shunt
+     - 77.525 deg (at least 50)
+     - met on the schematic
    * - startup
      - startup
-     - 442.727 us (at most 500)
+     - 371.149 us (at most 500)
      - met on the schematic
    * - startup
      - switch_junctions
-     - 2.877291 mV (at most 300)
+     - 3.858935 mV (at most 300)
      - met on the schematic
 
 ss_hot_high_supply_rc_low
@@ -219,31 +235,31 @@ ss, 1.98 V, 105 C, res and cap low.
      - Verdict
    * - function
      - function
-     - 0.7899703 V (at least 0.755, at most 0.848)
+     - 0.8040104 V (at least 0.755, at most 0.848)
      - met on the schematic
    * - function
      - stage1_margin
-     - 108.7356 mV (at least 50)
+     - 112.9685 mV (at least 50)
      - met on the schematic
    * - ac
      - gain46
-     - 46.14034 dB (at least 45.5, at most 46.5)
+     - 46.19844 dB (at least 45.5, at most 46.5)
      - met on the schematic
    * - ac
      - gain60
-     - 59.92134 dB (at least 59.5, at most 60.5)
+     - 60.05759 dB (at least 59.5, at most 60.5)
      - met on the schematic
    * - ac
      - bw46
-     - 9973.463 kHz (at least 500)
+     - 16825.76 kHz (at least 500)
      - met on the schematic
    * - ac
      - bw60
-     - 2301.46 kHz (at least 500)
+     - 2529.602 kHz (at least 500)
      - met on the schematic
    * - noise
      - nf
-     - 6.186447 dB (at most 7)
+     - 5.712253 dB (at most 7)
      - met on the schematic
    * - noise
      - gate_resistance
@@ -255,43 +271,59 @@ ss, 1.98 V, 105 C, res and cap low.
      - met on the schematic
    * - thd
      - thd46
-     - -57.7 dB (at most -60)
-     - missed on the schematic
+     - -79.207 dB (at most -60)
+     - met on the schematic
    * - thd
      - thd60
-     - -64.596 dB (at most -50)
+     - -76.431 dB (at most -50)
      - met on the schematic
    * - thd
      - thd_level46
-     - 0.7996 V (at least 0.792, at most 0.808)
+     - 0.8 V (at least 0.792, at most 0.808)
      - met on the schematic
    * - thd
      - thd_level60
-     - 0.7996 V (at least 0.792, at most 0.808)
+     - 0.7999 V (at least 0.792, at most 0.808)
      - met on the schematic
-   * - thd
-     - (run)
-     - row thd_level60, met on the schematic: 0.7996 V (at least 0.792, at most 0.808)
-     - failed to run
    * - loop
      - pm46
-     - 72.3763 deg (at least 50)
+     - 60.3183 deg (at least 50)
      - met on the schematic
    * - loop
      - pm60
-     - 83.56216 deg (at least 50)
+     - 83.36934 deg (at least 50)
      - met on the schematic
    * - fvf
      - pm_gatebias
-     - 94.73724 deg (at least 50)
+     - 70.972 deg (at least 50)
+     - met on the schematic
+   * - fvf
+     - gatebias_error
+     - 1.068048 mV (at least -5, at most 5)
+     - met on the schematic
+   * - fvf
+     - gatebias_gain
+     - 37.24586 dB (at least 25)
+     - met on the schematic
+   * - fvf
+     - gatebias_error_high_supply
+     - 1.068048 mV (at least -5, at most 5)
+     - met on the schematic
+   * - fvf
+     - pm_gatebias_high_supply
+     - 70.972 deg (at least 50)
+     - met on the schematic
+   * - shunt
+     - pm_gatebias_shunt
+     - 73.3119 deg (at least 50)
      - met on the schematic
    * - startup
      - startup
-     - 321.5855 us (at most 500)
+     - 263.6675 us (at most 500)
      - met on the schematic
    * - startup
      - switch_junctions
-     - 3.458453 mV (at most 300)
+     - 4.840569 mV (at most 300)
      - met on the schematic
 
 tt_hot_low_supply
@@ -309,35 +341,31 @@ tt, 1.62 V, 105 C, res and cap typical.
      - Verdict
    * - function
      - function
-     - 0.7819459 V (at least 0.755, at most 0.848)
+     - 0.8007279 V (at least 0.755, at most 0.848)
      - met on the schematic
    * - function
      - stage1_margin
-     - -3.514822 mV (at least 50)
-     - missed on the schematic
-   * - function
-     - (run)
-     - row stage1_margin, missed on the schematic: -3.514822 mV (at least 50)
-     - failed to run
+     - 91.89184 mV (at least 50)
+     - met on the schematic
    * - ac
      - gain46
-     - 46.40178 dB (at least 45.5, at most 46.5)
+     - 46.20473 dB (at least 45.5, at most 46.5)
      - met on the schematic
    * - ac
      - gain60
-     - 59.8888 dB (at least 59.5, at most 60.5)
+     - 60.02788 dB (at least 59.5, at most 60.5)
      - met on the schematic
    * - ac
      - bw46
-     - 6719.796 kHz (at least 500)
+     - 14495.35 kHz (at least 500)
      - met on the schematic
    * - ac
      - bw60
-     - 1509.954 kHz (at least 500)
+     - 2142.144 kHz (at least 500)
      - met on the schematic
    * - noise
      - nf
-     - 6.578561 dB (at most 7)
+     - 5.433078 dB (at most 7)
      - met on the schematic
    * - noise
      - gate_resistance
@@ -349,41 +377,163 @@ tt, 1.62 V, 105 C, res and cap typical.
      - met on the schematic
    * - thd
      - thd46
-     - -46.874 dB (at most -60)
-     - missed on the schematic
+     - -73.105 dB (at most -60)
+     - met on the schematic
    * - thd
      - thd60
-     - -43.672 dB (at most -50)
-     - missed on the schematic
+     - -64.736 dB (at most -50)
+     - met on the schematic
    * - thd
      - thd_level46
-     - 0.7981 V (at least 0.792, at most 0.808)
+     - 0.7998 V (at least 0.792, at most 0.808)
      - met on the schematic
    * - thd
      - thd_level60
-     - 0.7958 V (at least 0.792, at most 0.808)
+     - 0.7994 V (at least 0.792, at most 0.808)
      - met on the schematic
-   * - thd
-     - (run)
-     - row thd_level60, met on the schematic: 0.7958 V (at least 0.792, at most 0.808)
-     - failed to run
    * - loop
      - pm46
-     - 74.449 deg (at least 50)
+     - 62.3283 deg (at least 50)
      - met on the schematic
    * - loop
      - pm60
-     - 88.80234 deg (at least 50)
+     - 84.41453 deg (at least 50)
      - met on the schematic
    * - fvf
      - pm_gatebias
-     - 114.137 deg (at least 50)
+     - 73.6505 deg (at least 50)
+     - met on the schematic
+   * - fvf
+     - gatebias_error
+     - -0.56897 mV (at least -5, at most 5)
+     - met on the schematic
+   * - fvf
+     - gatebias_gain
+     - 35.95782 dB (at least 25)
+     - met on the schematic
+   * - fvf
+     - gatebias_error_high_supply
+     - 1.006332 mV (at least -5, at most 5)
+     - met on the schematic
+   * - fvf
+     - pm_gatebias_high_supply
+     - 72.6787 deg (at least 50)
+     - met on the schematic
+   * - shunt
+     - pm_gatebias_shunt
+     - 75.5587 deg (at least 50)
      - met on the schematic
    * - startup
      - startup
-     - 391.583 us (at most 500)
+     - 322.5025 us (at most 500)
      - met on the schematic
    * - startup
      - switch_junctions
-     - 3.275598 mV (at most 300)
+     - 4.526456 mV (at most 300)
+     - met on the schematic
+
+ff_hot_high_supply
+------------------
+
+ff, 1.98 V, 105 C, res and cap low.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 40 24
+
+   * - Bench
+     - Row
+     - Figure and limit
+     - Verdict
+   * - function
+     - function
+     - 0.7907436 V (at least 0.755, at most 0.848)
+     - met on the schematic
+   * - function
+     - stage1_margin
+     - 119.2111 mV (at least 50)
+     - met on the schematic
+   * - ac
+     - gain46
+     - 46.12163 dB (at least 45.5, at most 46.5)
+     - met on the schematic
+   * - ac
+     - gain60
+     - 59.91584 dB (at least 59.5, at most 60.5)
+     - met on the schematic
+   * - ac
+     - bw46
+     - 15798.26 kHz (at least 500)
+     - met on the schematic
+   * - ac
+     - bw60
+     - 2471.365 kHz (at least 500)
+     - met on the schematic
+   * - noise
+     - nf
+     - 5.645885 dB (at most 7)
+     - met on the schematic
+   * - noise
+     - gate_resistance
+     - 0.143918 ohm (at most 5)
+     - met on the schematic
+   * - noise
+     - noise_source_share
+     - 0.9999997 (at least 0.999, at most 1.001)
+     - met on the schematic
+   * - thd
+     - thd46
+     - -63.903 dB (at most -60)
+     - met on the schematic
+   * - thd
+     - thd60
+     - -66.013 dB (at most -50)
+     - met on the schematic
+   * - thd
+     - thd_level46
+     - 0.7998 V (at least 0.792, at most 0.808)
+     - met on the schematic
+   * - thd
+     - thd_level60
+     - 0.7996 V (at least 0.792, at most 0.808)
+     - met on the schematic
+   * - loop
+     - pm46
+     - 62.7086 deg (at least 50)
+     - met on the schematic
+   * - loop
+     - pm60
+     - 84.74794 deg (at least 50)
+     - met on the schematic
+   * - fvf
+     - pm_gatebias
+     - 70.4833 deg (at least 50)
+     - met on the schematic
+   * - fvf
+     - gatebias_error
+     - 0.9397388 mV (at least -5, at most 5)
+     - met on the schematic
+   * - fvf
+     - gatebias_gain
+     - 36.48504 dB (at least 25)
+     - met on the schematic
+   * - fvf
+     - gatebias_error_high_supply
+     - 0.9397388 mV (at least -5, at most 5)
+     - met on the schematic
+   * - fvf
+     - pm_gatebias_high_supply
+     - 70.4833 deg (at least 50)
+     - met on the schematic
+   * - shunt
+     - pm_gatebias_shunt
+     - 74.9348 deg (at least 50)
+     - met on the schematic
+   * - startup
+     - startup
+     - 277.2031 us (at most 500)
+     - met on the schematic
+   * - startup
+     - switch_junctions
+     - 3.303298 mV (at most 300)
      - met on the schematic
