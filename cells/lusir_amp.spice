@@ -1,4 +1,4 @@
-* LUSIR amplifier with its two loops open at port pairs
+* LUSIR amplifier with its three loops open at port pairs
 .subckt lusir_amp VDD VSS IN OUT FB CAP IBIAS EN RANGE FVO FVI SGO SGI
 
 xbias IBIAS EN VDD VSS PS PSC PT NS N2 PG ENB VREF lusir_bias
