@@ -1,0 +1,268 @@
+#!/usr/bin/env python3
+"""Model bench: block runs at one corner, the model built on them, and its figures."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from lusir import blockruns as runs  # noqa: E402
+from lusir import model  # noqa: E402
+from lusir import record  # noqa: E402
+from lusir.measure import integrated_noise, read_wrdata  # noqa: E402
+
+R_SOURCE = 50.0
+F_NOISE = 100e3
+BAND = (10e3, 500e3)
+THD_LIMIT_DB = -60.0
+THD_LEVEL = 0.4                 # 0.8 V peak-to-peak
+STAGE2_WINDOW = 3               # last periods of the stage-2 run that are fitted
+
+
+def corner_from_environment():
+    names = ["SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_DIR", "SIGNOFF_HEADER",
+             "SIGNOFF_NETLIST"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise RuntimeError(f"{', '.join(missing)} not set; the model runs as a signoff command bench")
+    return runs.Corner(
+        name=os.environ["SIGNOFF_CORNER"],
+        vdd=float(os.environ["SIGNOFF_VDD"]),
+        temp=float(os.environ["SIGNOFF_TEMP"]),
+        folder=Path(os.environ["SIGNOFF_DIR"]),
+        header=Path(os.environ["SIGNOFF_HEADER"]),
+        netlist=Path(os.environ["SIGNOFF_NETLIST"]),
+        root=Path(__file__).resolve().parent.parent,
+    )
+
+
+# Whole amplifier
+
+def amplifier_run(corner):
+    log = runs.run_deck(corner, "amp", runs.amp_deck(corner))
+    names = [f"op{gain}_{node}" for gain in runs.RANGES for node in runs.AMP_OP]
+    values = runs.printed(log, names + [f"fix_{name}" for name in runs.FIXTURE], "amp")
+    op = {gain: {node: values[f"op{gain}_{node}"] for node in runs.AMP_OP} for gain in runs.RANGES}
+    fixture = {name: values[f"fix_{name}"] for name in runs.FIXTURE}
+    return op, fixture
+
+
+def transistor_budget(corner):
+    """Input-referred noise of each block at 100 kHz in the 60 dB range, from .noise."""
+    freq, data = read_wrdata(corner.folder / "noise_point.txt", scale="frequency",
+                             columns=["inoise_spectrum", "onoise_spectrum", "source_out"])
+    gain = data["onoise_spectrum"][0] / data["inoise_spectrum"][0]
+    blocks = runs.read_breakdown(corner.folder / "breakdown.raw")
+    return {block: math.sqrt(power) / gain for block, power in blocks.items()}
+
+
+def transistor_noise_figure(corner, fixture, temperature):
+    """NF at 100 kHz from 50 ohm at 290 K, as the noise bench takes it."""
+    freq, data = read_wrdata(corner.folder / "noise_point.txt", scale="frequency",
+                             columns=["inoise_spectrum", "onoise_spectrum", "source_out"])
+    if abs(freq[0] - F_NOISE) > 1e-3:
+        raise ValueError(f"noise_point.txt: first point at {freq[0]} Hz, expected {F_NOISE}")
+    gain = data["onoise_spectrum"][0] / data["inoise_spectrum"][0]
+    source_in = data["source_out"][0] / gain
+    share = source_in**2 / (4 * model.BOLTZMANN * temperature * fixture["rs"])
+    amplifier = data["inoise_spectrum"][0] ** 2 - source_in**2
+    source_290 = 4 * model.BOLTZMANN * model.T0 * fixture["rs"]
+    return 10 * math.log10((amplifier + source_290) / source_290), share
+
+
+def transistor_output_noise(corner, gain, temperature):
+    """Output noise over the band with the source moved to 290 K."""
+    freq, data = read_wrdata(corner.folder / f"noise{gain}.txt", scale="frequency",
+                             columns=["inoise_spectrum", "onoise_spectrum", "source_out"])
+    power = data["onoise_spectrum"] ** 2 - data["source_out"] ** 2 * (1 - model.T0 / temperature)
+    return integrated_noise(freq, np.sqrt(power), *BAND), freq, data
+
+
+# Blocks
+
+def core_run(corner, op, fixture, temperature):
+    log = runs.run_deck(corner, "core", runs.core_deck(corner, op))
+    drain_current = runs.printed(log, ["core46_id"], "core")["core46_id"]
+    folder = corner.folder
+
+    freq, gm = runs.read_complex(folder / "core_input60.txt", "gm_re", "gm_im")
+    _, admittance = runs.read_complex(folder / "core_input60.txt", "yin_re", "yin_im")
+    _, gds = runs.read_complex(folder / "core_output60.txt", "gds_re", "gds_im")
+    at = int(np.argmin(np.abs(freq - F_NOISE)))
+    g_m = float(gm[at].real)
+    c_in = float(admittance[at].imag / (2 * math.pi * freq[at]))
+
+    noise_freq, noise = read_wrdata(folder / "core_noise.txt", scale="frequency", columns=["en_m1"])
+    device = model.fit_input_device(noise_freq, noise["en_m1"], g_m, float(gds[at].real), c_in,
+                                    temperature)
+
+    strings, curves = {}, {}
+    for gain in runs.RANGES:
+        sweep, current = read_wrdata(folder / f"core_dc{gain}.txt", scale="v-sweep",
+                                     columns=["i_string"])
+        curves[gain] = model.fit_string_curve(-current["i_string"], sweep - op[gain]["s"])
+        _, y_cap = runs.read_complex(folder / f"core_string{gain}.txt", "ycap_re", "ycap_im")
+        _, y_fb = runs.read_complex(folder / f"core_string{gain}.txt", "yfb_re", "yfb_im")
+        strings[gain] = model.String(
+            r_g=float(1 / y_cap[at].real),
+            r_series=fixture["rcapmetal"] + fixture["rbond"] + fixture["resr"],
+            c_cap=fixture["cext"],
+            r_f=float(1 / y_fb[at].real),
+        )
+    return device, strings, curves, drain_current
+
+
+def lines_run(corner, op):
+    log = runs.run_deck(corner, "lines", runs.lines_deck(corner, op))
+    currents = runs.printed(log, ["lines_id1", "lines_ix", "lines_is", "lines_iin"], "lines")
+    noise = {}
+    for name in ("sink", "top", "gate"):
+        freq, data = read_wrdata(corner.folder / f"lines_{name}.txt", scale="frequency",
+                                 columns=[f"i_{name}"])
+        noise[name] = model.CurrentNoise(freq, data[f"i_{name}"])
+    return noise, currents
+
+
+def loop_run(corner):
+    runs.run_deck(corner, "loop", runs.loop_deck(corner))
+    loops = {}
+    for gain in runs.RANGES:
+        freq, t = runs.read_complex(corner.folder / f"loop{gain}.txt", "t_re", "t_im")
+        loops[gain] = (model.fit_loop(freq, t), freq, t)
+    return loops
+
+
+def stage2_run(corner, op, strings, device, drain_current):
+    runs.run_deck(corner, "fold", runs.fold_deck(corner, op, drain_current, device.g_ds))
+    _, stage1 = runs.read_complex(corner.folder / "fold46.txt", "y1_re", "y1_im")
+
+    load = {gain: strings[gain].r_f for gain in runs.RANGES}
+    runs.run_deck(corner, "stage2", runs.stage2_deck(corner, op, load))
+    stages, residuals = {}, {}
+    period = 1 / runs.F_SIGNAL
+    for gain in runs.RANGES:
+        time, data = read_wrdata(corner.folder / f"stage2_{gain}.txt", scale="time",
+                                 columns=["v(x)", "v(out)"])
+        if time[-1] < runs.STAGE2_PERIODS * period * (1 - 1e-6):
+            raise ValueError(f"stage2_{gain}.txt stops at {time[-1]:.4g} s, short of the run")
+        keep = time >= (runs.STAGE2_PERIODS - STAGE2_WINDOW) * period
+        coefficients, swing, residuals[gain] = model.fit_inverse(
+            time[keep], data["v(x)"][keep], data["v(out)"][keep])
+
+        freq, gain_ac = runs.read_complex(corner.folder / f"stage2_ac{gain}.txt", "a2_re", "a2_im")
+        _, driven = runs.read_complex(corner.folder / f"stage2_ac{gain}.txt", "yd_re", "yd_im")
+        _, across = runs.read_complex(corner.folder / f"stage2_ac{gain}.txt", "ya_re", "ya_im")
+        stages[gain] = model.OutputStage(coefficients, swing, freq, gain_ac,
+                                         driven - across * gain_ac + stage1, across)
+    return stages, residuals
+
+
+# Figures
+
+def main():
+    corner = corner_from_environment()
+    temperature = corner.temp + 273.15
+
+    op, fixture = amplifier_run(corner)
+    device, strings, curves, drain_current = core_run(corner, op, fixture, temperature)
+    noise, currents = lines_run(corner, op)
+    loops = loop_run(corner)
+    stages, residuals = stage2_run(corner, op, strings, device, drain_current)
+
+    amplifiers = {
+        gain: model.Amplifier(
+            temperature=temperature, device=device, string=strings[gain], loop=loops[gain][0][0],
+            r_gate=fixture["rg"], c_couple=fixture["ccouple"], sink=noise["sink"],
+            top=noise["top"], gate_line=noise["gate"],
+        )
+        for gain in runs.RANGES
+    }
+
+    # Noise figure against the transistors
+    nf_model = float(model.noise_figure_db(F_NOISE, R_SOURCE, amplifiers[60]))
+    nf_transistor, source_share = transistor_noise_figure(corner, fixture, temperature)
+    terms = model.noise_terms(F_NOISE, R_SOURCE, amplifiers[60])
+    budget = transistor_budget(corner)
+
+    # Dynamic range in the 46 dB range
+    amp46 = amplifiers[46]
+    noise_model = model.output_noise_rms(amp46, R_SOURCE, *BAND)
+    noise_transistor, _, _ = transistor_output_noise(corner, 46, temperature)
+    largest, at_swing = model.largest_output(THD_LIMIT_DB, runs.F_SIGNAL, stages[46], amp46.loop,
+                                             curves[46])
+    dr46 = model.dynamic_range_db(largest, noise_model)
+
+    figures = {
+        "dr46_db": dr46,
+        "nf_error_db": abs(nf_model - nf_transistor),
+        "nf_model_db": nf_model,
+        "nf_transistor_db": nf_transistor,
+        "source_share": source_share,
+        "vpp46_max": 2 * largest,
+        "vpp46_max_at_swing": float(at_swing),
+        "noise46_model_uv": noise_model * 1e6,
+        "noise46_transistor_uv": noise_transistor * 1e6,
+        "dr46_transistor_noise_db": model.dynamic_range_db(largest, noise_transistor),
+        "gm1_ms": device.g_m * 1e3,
+        "gds1_ms": device.g_ds * 1e3,
+        "cin_pf": device.c_in * 1e12,
+        "gamma": device.gamma,
+        "flicker_corner_khz": (device.k_f / model.thermal_density(device.g_m, device.gamma,
+                                                                   temperature)) ** (1 / device.alpha) / 1e3,
+        "rg_core_ohm": strings[60].r_g,
+        "rf46_ohm": strings[46].r_f,
+        "rf60_ohm": strings[60].r_f,
+        "rgate_ohm": fixture["rg"],
+        "sink_pa": math.sqrt(noise["sink"].squared(F_NOISE)) * 1e12,
+        "top_pa": math.sqrt(noise["top"].squared(F_NOISE)) * 1e12,
+        "gate_line_pa": math.sqrt(noise["gate"].squared(F_NOISE)) * 1e12,
+        "rs_opt_ohm": model.optimum_source_resistance(F_NOISE, amplifiers[60]),
+        "lines_id1_ma": currents["lines_id1"] * 1e3,
+        "lines_ix_ua": currents["lines_ix"] * 1e6,
+    }
+    for name, value in terms.items():
+        figures[f"f_{name}"] = float(value)
+    for block, density in sorted(budget.items()):
+        figures[f"budget_{block}_nv"] = density * 1e9
+    for name, value in model.voltage_noise_terms(F_NOISE, amplifiers[60]).items():
+        figures[f"en_{name}_nv"] = math.sqrt(float(value)) * 1e9
+
+    for gain in runs.RANGES:
+        (loop, error_db, error_deg), freq, t = loops[gain]
+        amp = amplifiers[gain]
+        gain_model = float(20 * np.log10(abs(model.closed_loop_gain(F_NOISE, amp.string, loop))))
+        gain_freq, gain_record = runs.read_complex(corner.folder / f"gain{gain}.txt", "gain_re",
+                                                   "gain_im")
+        at = int(np.argmin(np.abs(gain_freq - F_NOISE)))
+        figures[f"gain{gain}_model_db"] = gain_model
+        figures[f"gain{gain}_error_db"] = gain_model - float(20 * np.log10(abs(gain_record[at])))
+        figures[f"bw{gain}_model_khz"] = model.bandwidth(amp.string, loop) / 1e3
+        figures[f"loop{gain}_fit_db"] = error_db
+        figures[f"loop{gain}_fit_deg"] = error_deg
+        for name, value in loop.poles_hz().items():
+            figures[f"pole{gain}_{name}_khz"] = value / 1e3
+        figures[f"thd{gain}_model_db"] = model.thd_db(THD_LEVEL, runs.F_SIGNAL, stages[gain], loop,
+                                                       curves[gain])
+        figures[f"thd{gain}_stage2_db"] = model.thd_db(THD_LEVEL, runs.F_SIGNAL, stages[gain], loop)
+        figures[f"stage2_b1_{gain}"] = float(stages[gain].coefficients[0])
+        figures[f"stage2_fit{gain}"] = residuals[gain]
+
+    # Everything the datasheet's curves need, for the plotting script
+    record.save(corner.folder / "model.json", corner.name, temperature, amplifiers, stages, curves,
+                figures)
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (RuntimeError, ValueError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)
