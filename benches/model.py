@@ -139,6 +139,8 @@ def loop_run(corner):
 def stage2_run(corner, op, strings, device, drain_current):
     runs.run_deck(corner, "fold", runs.fold_deck(corner, op, drain_current, device.g_ds))
     _, stage1 = runs.read_complex(corner.folder / "fold46.txt", "y1_re", "y1_im")
+    sweep, fold = read_wrdata(corner.folder / "fold_dc46.txt", scale="v-sweep", columns=["i_fold"])
+    drive = model.fit_drive(sweep - op[46]["x"], fold["i_fold"])
 
     load = {gain: strings[gain].r_f for gain in runs.RANGES}
     runs.run_deck(corner, "stage2", runs.stage2_deck(corner, op, load))
@@ -157,7 +159,7 @@ def stage2_run(corner, op, strings, device, drain_current):
         _, driven = runs.read_complex(corner.folder / f"stage2_ac{gain}.txt", "yd_re", "yd_im")
         _, across = runs.read_complex(corner.folder / f"stage2_ac{gain}.txt", "ya_re", "ya_im")
         stages[gain] = model.OutputStage(coefficients, swing, freq, gain_ac,
-                                         driven - across * gain_ac + stage1, across)
+                                         driven - across * gain_ac + stage1, across, drive)
     return stages, residuals
 
 

@@ -353,6 +353,8 @@ def lines_deck(corner, op):
 
 # Stage 1's output admittance at X, with M1 as its Norton equivalent at D1
 
+FOLD_SWING = 0.05
+
 def fold_deck(corner, op, drain_current, g_ds):
     point = op[46]
     body = [
@@ -360,6 +362,11 @@ def fold_deck(corner, op, drain_current, g_ds):
         "let y1_re = real(-i(vx)/v(x))",
         "let y1_im = imag(-i(vx)/v(x))",
         "wrdata fold46.txt y1_re y1_im",
+
+        # large signal, for the distortion of stage 1's output current
+        f"dc vx {point['x'] - FOLD_SWING:.6g} {point['x'] + FOLD_SWING:.6g} {FOLD_SWING / 50:.6g}",
+        "let i_fold = i(vx)",
+        "wrdata fold_dc46.txt i_fold",
     ]
     return (
         _head(corner, "LUSIR model: stage 1 seen from X")

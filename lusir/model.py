@@ -331,6 +331,8 @@ class OutputStage:
     gain: np.ndarray            # A_2
     y_xx: np.ndarray
     y_xy: np.ndarray
+    drive: np.ndarray = None    # h_2 .. h_n of the current that stage 1 takes from X beyond
+                                # Y_xx x, in A/V^k, x from its operating point
 
 
 def fit_inverse(time, x, y, degree=7):
@@ -353,12 +355,27 @@ def fit_inverse(time, x, y, degree=7):
     return solution[:degree], float(np.max(np.abs(y_centre))), residual
 
 
+def fit_drive(x, current, degree=4):
+    """h_2 .. h_n of the current taken from X, -i(x) + i(0) + i'(0) x, against x."""
+    x = np.asarray(x, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if x.size < degree + 4 or x.shape != current.shape:
+        raise ValueError("stage 1's sweep is too short or its columns differ in length")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(current))):
+        raise ValueError("stage 1's sweep holds NaN or infinity")
+    span = float(np.max(np.abs(x)))
+    matrix = np.stack([(x / span) ** k for k in range(degree + 1)], axis=1)
+    solution, *_ = np.linalg.lstsq(matrix, -current, rcond=None)
+    return solution[2:] / span ** np.arange(2, degree + 1)
+
+
 def harmonics(amplitude, frequency, stage, loop, count=5, iterations=60):
     """Output harmonics 2..count+1 in the closed loop, by harmonic balance.
 
     At X the loop and C_C's local loop meet: stage 1's current answers y
-    through T, and the X node takes Y_xx x + Y_xy y. With x = b_1 y + D(y) this
-    gives Y_k = -Y_xx D_k/(L_k (1 + T(k f))), with L_k = Y_xx/A_2 + Y_xy at k f.
+    through T, and the X node takes Y_xx x + Y_xy y + H(x), H being the
+    nonlinear part of stage 1's output current. With x = b_1 y + D(y) this gives
+    Y_k = -(Y_xx D_k + H_k)/(L_k (1 + T(k f))), with L_k = Y_xx/A_2 + Y_xy at k f.
     """
     if not 0 < amplitude <= stage.swing * (1 + 1e-9):
         raise ValueError(
@@ -380,8 +397,12 @@ def harmonics(amplitude, frequency, stage, loop, count=5, iterations=60):
         for index, order in enumerate(orders):
             y = y + np.real(output[index] * np.exp(1j * order * phase))
         nonlinear = sum(b * y**k for k, b in enumerate(stage.coefficients[1:], start=2))
-        spectrum = 2 * np.fft.fft(nonlinear) / samples
-        updated = -y_xx * spectrum[orders] / (linear * feedback)
+        current = y_xx * (2 * np.fft.fft(nonlinear) / samples)[orders]
+        if stage.drive is not None:
+            x = stage.coefficients[0] * y + nonlinear
+            drive = sum(h * x**k for k, h in enumerate(stage.drive, start=2))
+            current = current + (2 * np.fft.fft(drive) / samples)[orders]
+        updated = -current / (linear * feedback)
         converged = np.allclose(updated, output, rtol=1e-9, atol=1e-15)
         output = updated
         if converged:

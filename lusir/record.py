@@ -39,7 +39,8 @@ def save(path, corner, temperature, amplifiers, stages, curves, figures):
                       for name in ("sink", "top", "gate_line")},
             "stage": {"coefficients": stage.coefficients.tolist(), "swing": stage.swing,
                       "freq": stage.freq.tolist(), "gain": _pairs(stage.gain),
-                      "y_xx": _pairs(stage.y_xx), "y_xy": _pairs(stage.y_xy)},
+                      "y_xx": _pairs(stage.y_xx), "y_xy": _pairs(stage.y_xy),
+                      "drive": None if stage.drive is None else stage.drive.tolist()},
             "curve": {"coefficients": curves[gain].coefficients.tolist(),
                       "span": curves[gain].span},
         }
@@ -71,7 +72,9 @@ def load(path):
             stage = part["stage"]
             stage = model.OutputStage(np.asarray(stage["coefficients"]), stage["swing"],
                                       np.asarray(stage["freq"]), _complex(stage["gain"]),
-                                      _complex(stage["y_xx"]), _complex(stage["y_xy"]))
+                                      _complex(stage["y_xx"]), _complex(stage["y_xy"]),
+                                      None if stage.get("drive") is None
+                                      else np.asarray(stage["drive"]))
             curve = model.StringCurve(np.asarray(part["curve"]["coefficients"]),
                                       part["curve"]["span"])
             ranges[int(gain)] = (amp, stage, curve)
