@@ -10,7 +10,7 @@ SIGNOFF_CONFIGS := signoff/lusir.toml $(filter-out signoff/lusir.toml signoff/%.
 # and its errors are lost.
 XSCHEM := xschem -r -n -s -q -x --rcfile cells/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlist layout layout-png core-metal test signoff crossings clean
+.PHONY: all netlist layout layout-png core-metal test signoff crossings datasheet-runs clean
 .NOTPARALLEL: all netlist
 .DELETE_ON_ERROR:
 
@@ -62,6 +62,10 @@ signoff: netlist layout
 # Crossings of the specification's ranges, outside CI
 crossings: netlist
 	python3 benches/crossings.py
+
+# Datasheet figures that no row holds, outside CI
+datasheet-runs: netlist layout
+	python3 benches/datasheet_runs.py
 
 clean:
 	rm -rf build
