@@ -10,7 +10,7 @@ SIGNOFF_CONFIGS := signoff/lusir.toml $(filter-out signoff/lusir.toml signoff/%.
 # and its errors are lost.
 XSCHEM := xschem -r -n -s -q -x --rcfile cells/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlist layout layout-png core-metal test signoff crossings rs-sweep clean
+.PHONY: all netlist layout layout-png core-metal test signoff crossings rs-sweep datasheet-runs plots clean
 .NOTPARALLEL: all netlist
 .DELETE_ON_ERROR:
 
@@ -66,6 +66,14 @@ crossings: netlist
 # Noise against source resistance and the input noise spectrum at tt, outside CI
 rs-sweep: netlist layout
 	python3 benches/rs_sweep.py
+
+# Datasheet figures that no row holds, outside CI
+datasheet-runs: netlist layout
+	python3 benches/datasheet_runs.py
+
+# Datasheet curves from the last sign-off run's folders and the recorded sweeps
+plots: layout
+	python3 benches/plots.py
 
 clean:
 	rm -rf build
