@@ -478,3 +478,102 @@ Rows of the project's own hold the case: gatebias_error and gatebias_gain at
 every corner, pm_gatebias_shunt for the inner loop, and
 gatebias_error_high_supply and pm_gatebias_high_supply at ff_hot with the
 supply at 1.98 V.
+
+Distortion in the model
+-----------------------
+
+The model takes its distortion from stage 2 in a block run, where X is driven
+with a sine of 0.6 V at OUT into the string's load, and lets the loop correct
+it by harmonic balance at 100 kHz. The first form of this was far from the
+thd bench. The figures below are from the model bench on the dev corner
+folders (extracted core) against the thd bench of the last sign-off run.
+
+1. Stage 2 inverted as x = sum b_k y^k from the transient, each harmonic
+   divided by 1 + T of the main loop: thd46 -79.2 dB and thd60 -61.9 dB at
+   tt, against -82.9 and -75.4 dB on the transistors. A voltage source at X
+   shorts the local loop that C_C closes around stage 2, and that loop gives
+   stage 2 most of its linearity in the 60 dB range.
+2. X fed from a sine current source, with a fit of the current into X against
+   y, y^k and d(y^k)/dt: -69.9 and -49.3 dB at tt. For a near-sine y these
+   columns are almost collinear, and the coefficients changed sign from one
+   degree to the next. A fit of the charge into X against y left 6 to 10% of
+   the record unexplained, because the stage shifts phase. Both were dropped.
+3. The inverse from the voltage-driven run, with the admittances that meet at
+   X taken from AC runs at each harmonic: Y_xx with OUT held, Y_xy with X
+   held, and stage 1's output admittance with M1 as its Norton equivalent.
+   Then Y_k = -Y_xx D_k/(L_k (1 + T)), with L_k = Y_xx/A_2 + Y_xy. At tt this
+   gave -88.7 and -77.1 dB, but at ff_hot -75.5 and -62.7 dB against -62.6
+   and -61.2 dB. The thd bench rerun at ff_hot with X saved showed X carrying
+   H2 at -51 dB of its fundamental, where the stage-2 block needs -79 dB for a
+   clean output. The H2 came from stage 1's output current, whose conductance
+   bends as X swings by 19 mV when the fold is short of headroom.
+4. Stage 1's output current against X from a DC sweep of 50 mV each side,
+   with M1 as its Norton equivalent, added as a current at X (kept): -63.6
+   and -62.2 dB at ff_hot against -62.6 and -61.2 dB, and -87.3 and -77.1 dB
+   at tt. The transistors read -82.7 to -83.6 dB in the 46 dB range at tt,
+   ss_cold and ff_cold alike, which looks like the transient's own floor. That
+   was not checked.
+
+The string's nonlinearity, from a DC sweep of OUT on the core, moves thd46 by
+less than 0.4 dB. Its first sweep went 0.7 V each side, where the off range
+switch's junctions conduct at ff_hot and spoiled the fit; the sweep now stops
+at the 0.6 V that the stage-2 run reaches.
+
+Recovery after EN and power-up settling
+---------------------------------------
+
+The datasheet benches (``make datasheet-runs``, which writes
+``doc/datasheet_runs.rst``) time OUT's return to within 10 mV of its
+operating point. After 200 us with EN low and CAP charged, recovery takes
+568 to 786 us in the 46 dB range and 760 to 1340 us in the 60 dB range, worst
+at ss_hot, against an estimate of about 0.5 ms from the output stage alone.
+OUT swings between 0.01 V and 1.8 V on the way.
+
+While EN is low OUT rests at CAP's voltage through the string. In a record
+of the 60 dB range at tt on the schematic, GB jumps to 1.0 V when EN rises
+and the NS line takes about 200 us to return. Meanwhile OUT sits near 0 V and
+pulls CAP about 7 mV low. The loop then restores CAP through R_F with OUT at
+the upper rail, and OUT re-enters the band at about 1.2 ms. GB's jump also
+charges the coupling capacitor through R_B, which leaves IN and CAP about
+0.5 mV high, to decay with IN's 40 ms time constant. That moves OUT by well
+under 10 mV. No change was made. A shorter recovery would need the bias
+lines to return before stage 2 drives OUT, or CAP to be held while they do.
+
+After a supply ramp from 0 V in 10 us, with CAP and the 1 uF coupling
+capacitor at 0 V, OUT follows IN, which charges through R_B. OUT is within
+10 mV after 120 to 177 ms in the 46 dB range and 15 to 93 ms in the 60 dB
+range (schematic at the five corners, 152.9 ms and 33.2 ms extracted at tt).
+In the 60 dB range the current that charges CAP through R_F makes up most of
+IN's lag, so OUT settles before IN does. Both figures scale with the
+coupling capacitor that the board uses.
+
+Noise below the band and against source resistance
+----------------------------------------------------
+
+``make rs-sweep`` runs ``.noise`` of the whole amplifier at tt in the 60 dB
+range at 100 kHz for R_s from 1 ohm to 10 kohm, and the input noise spectrum
+at 50 ohm from 10 Hz to 10 MHz in both ranges (``doc/rs_sweep.csv``,
+``doc/noise_spectrum_tt.csv``). The source's own share reads 1 within 4e-7 at
+every point. F - 1 is smallest at 1 kohm (0.173, 0.69 dB). At 1 ohm it is 94,
+so the amplifier's noise resistance at 100 kHz is 94 ohm. At 10 kohm it is
+0.75.
+
+Per-generator runs of the same deck show where the noise comes from. At
+100 kHz and 1 ohm the core gives 36 ohm of the 94 (15 of it flicker),
+lusir_bias 30 and lusir_stage1 27, mostly the degenerated sink. At 10 kohm,
+R_B's own current noise gives 0.25 of F - 1 and the gate bias's voltage
+noise, which reaches IN through R_B, gives 0.48 more. The input capacitance
+term is negligible there.
+
+Below about 50 kHz the bias lines set the input noise. At 50 ohm the NF is
+40.8 dB at 1 kHz and 21.2 dB at 10 kHz against 4.61 dB at 100 kHz. lusir_bias
+carries 99.8% and 96% of the noise power there, from the flicker noise of
+the reference diode r0 and mirror l1 and the thermal noise of the gate-line
+filters. The filters roll this off only above a few kilohertz. No change was
+made. It costs the dynamic range, which is integrated from 10 kHz, 2.8 dB at
+tt: the model's output noise over 10 kHz to 500 kHz is 267 uV, and 193 uV if
+the input noise below 100 kHz stayed at its 100 kHz density.
+
+A first run of the sweep read the source's temperature before any analysis.
+ngspice returns -273.15 there, so every share divided by zero. The deck now
+reads it after each ``.noise``.

@@ -180,7 +180,8 @@ and the changed plan, and worked by hand arithmetic and single-device runs.
      - minor
      - The design note and the schematic's comment say so, so that nobody
        tunes C_K for a cancellation it cannot reach.
-     - design notes, THD in the 46 dB range
+     - thd bench, thd46 at every corner; the model bench's thd46_model_db,
+       which takes the sink's drive from the stage-2 block run
    * - 22
      - OUT's offset budget of 100 mV at 3 sigma is missed at every corner:
        the S-source units and their eight replicas give 85 to 123 mV at
@@ -210,8 +211,10 @@ and the changed plan, and worked by hand arithmetic and single-device runs.
    * - 25
      - The noise budget was not recomputed for the changed stage.
      - moderate
-     - The design notes carry the ``.noise`` breakdown at tt.
-     - design notes, degenerated folding sink
+     - The design notes carry the ``.noise`` breakdown at tt, and the model
+       bench now prints it by block at every corner.
+     - model bench, figures budget_*_nv and en_sink_nv at every corner, row
+       model_nf
    * - 26
      - The fold cascode at L = 3 um puts the fold's -45 degree point at 33 to
        53 MHz, below the plan's rule of eight times the crossover, for 4 to
@@ -232,9 +235,11 @@ and the changed plan, and worked by hand arithmetic and single-device runs.
        slower NS line, so 2.5 mA flows into CAP for tens of microseconds and
        OUT stays at a rail for about 0.5 ms.
      - minor
-     - None yet. No row covers the recovery after EN, and it is a figure for
-       the datasheet.
-     - the datasheet's recovery run, not yet built
+     - None. No row covers the recovery after EN. It is a figure of the
+       datasheet: 568 to 1340 us until OUT is within 10 mV, longer than the
+       reading's estimate, for the reason in the design notes.
+     - ds_recovery bench at every corner, by ``make datasheet-runs``
+       (``doc/datasheet_runs.rst``)
    * - 29
      - If the sink reference's cascode had its body in the deep n-well, its
        drain would sit 0.11 to 0.14 V above D1 and leave 5 uA of residue.
