@@ -57,7 +57,7 @@ signoff: netlist layout
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit; \
 	done
-	@if [ -f signoff/pending ]; then cat signoff/pending; fi
+	@echo "signoff/pending:"; if [ -s signoff/pending ]; then cat signoff/pending; else echo "  (no row)"; fi
 
 # Crossings of the specification's ranges, outside CI
 crossings: netlist

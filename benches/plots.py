@@ -145,20 +145,22 @@ def read_values(path):
 def plot_distortion(models, values, output):
     fig, axis = figure()
     levels = np.linspace(0.1, 1.2, 60)
-    for (corner, ranges), style in zip(models.items(), ("-", "--", "-.", ":", (0, (5, 1)))):
-        for gain, colour in ((46, "tab:blue"), (60, "tab:red")):
+    colours = ("black", "tab:blue", "tab:purple", "tab:green", "tab:red")
+    for (corner, ranges), colour in zip(models.items(), colours):
+        for gain, style, marker in ((46, "-", "o"), (60, "--", "s")):
             amp, stage, curve = ranges[gain]
             reach = levels[levels / 2 <= stage.swing]
             thd = [model.thd_db(level / 2, 1e5, stage, amp.loop, curve) for level in reach]
             axis.plot(reach, thd, linestyle=style, color=colour, alpha=0.8,
-                      label=f"{gain} dB, {corner}")
+                      label=f"{corner}, {gain} dB")
             point = values.get((f"thd{gain}", corner))
             if point is not None:
-                axis.plot(0.8, point, "o", color=colour, markersize=4)
+                axis.plot(0.8, point, marker, color=colour, markersize=4, fillstyle="none")
     axis.axhline(-60, color="grey", linestyle=":")
     axis.set_xlabel("output level (V peak-to-peak) at 100 kHz")
     axis.set_ylabel("THD (dB)")
-    axis.set_title("lines: model; dots: transistors at 0.8 V", fontsize=8)
+    axis.set_title("lines: model (solid 46 dB, dashed 60 dB); "
+                   "markers: transistors at 0.8 V", fontsize=8)
     axis.legend(fontsize=6, ncol=2)
     save(fig, output)
 

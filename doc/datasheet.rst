@@ -1,0 +1,284 @@
+LUSIR datasheet
+===============
+
+LUSIR is a low-noise preamplifier IP on SKY130 for a photoconductive infrared
+detector with a 50 ohm source resistance. It amplifies by 46 dB or 60 dB, set
+by the RANGE pin, over more than 500 kHz, and adds 3.8 to 5.7 dB to the
+source's own noise at 100 kHz.
+
+The input device M1 is a single-ended low-Vt PMOS of 992 fingers inside the
+feedback loop. The feedback string returns to M1's source, so the gain is set
+by the ratio 1 + R_F/R_G alone and M1's noise is not doubled as it would be in
+a differential pair. M1's drain is folded into the high-impedance node X, and
+a Miller-compensated class-A stage drives OUT. The string's ground leg goes
+to the CAP pin, where a 10 uF capacitor closes it above a few kilohertz, so
+OUT sits where M1's source sits at DC. A gate-bias loop with a replica of M1
+sets the DC at IN through R_B (40 kohm), so the detector is coupled through a
+capacitor.
+
+A designer using the block provides the coupling capacitor, the capacitor on
+CAP, a 10 uA reference into IBIAS and the two logic levels on EN and RANGE.
+The sections below give the pins and conditions, the figures, the curves,
+the notes on noise and distortion, and how the model behind some of the
+figures is built.
+
+Pins
+----
+
+=======  =============  ==========================================================
+Pin      Type           Function
+=======  =============  ==========================================================
+VDD      supply         1.62 V to 1.98 V
+VSS      supply         ground
+IN       analog input   M1's gate. DC from the gate bias through R_B (40 kohm),
+                        signal through an off-chip coupling capacitor (1 uF)
+OUT      analog output  DC near VDD/2, 0.8 V peak-to-peak into the string and
+                        5 pF
+CAP      analog         ground leg of the string, 10 uF to VSS off chip. Left open,
+                        the loop has unity feedback and oscillates
+IBIAS    analog input   10 uA into the pin, 0.57 V to 0.68 V
+EN       logic input    1 enables; 0 stops every current and holds CAP
+RANGE    logic input    1 selects 60 dB, 0 selects 46 dB
+=======  =============  ==========================================================
+
+Operating conditions
+--------------------
+
+==========================  =====================================================
+Condition                   Range
+==========================  =====================================================
+supply                      1.62 V to 1.98 V
+temperature                 -40 C to 105 C
+source                      50 ohm at 290 K, through 1 uF
+CAP                         10 uF to VSS, 20 mohm of ESR and 75 mohm of bond
+reference                   10 uA into IBIAS
+load                        5 pF at OUT
+signal band                 10 kHz to 500 kHz
+==========================  =====================================================
+
+Figures
+-------
+
+The figures come from four sources. The sign-off run is ``signoff run
+signoff/lusir.toml`` on commit 26239ca, at the five corners of the
+specification's table: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot
+(1.62 V, 105 C), ff_cold (1.98 V, -40 C) and ff_hot (1.62 V, 105 C), with res
+and cap high at ss and low at ff. In it lusir_core is simulated from its drawn
+layout with extracted capacitance (extracted in the table), and the other
+blocks from their schematics with estimated wire loads. Mismatch runs 30
+fixed-seed samples at tt. The datasheet runs are ``make datasheet-runs`` on
+commit 66a3f1f, whose circuit is the same, recorded in
+``doc/datasheet_runs.rst``. The source-resistance sweep is ``make rs-sweep``
+on commit 2863ce7, also the same circuit, recorded in ``doc/rs_sweep.csv``.
+Model figures come from the model bench of the sign-off run, built from block
+runs at the same corner (see the model below). Every noise figure comes from
+ngspice's ``.noise``, with the source's share moved to 290 K.
+
+Rows of the specification, each held at every corner unless named:
+
+=================================  ====================  =====================  ================  ======================
+Figure                             Value                 Limit                  Worst at          Source
+=================================  ====================  =====================  ================  ======================
+output at 0.4 mV in, 60 dB         0.804 V               0.755 to 0.848 V       tt                extracted, transient
+output at 0.4 mV in, 60 dB         0.787 to 0.806 V      0.755 to 0.848 V       ff_hot            extracted, transient
+noise figure, 100 kHz, 60 dB       5.69 dB (4.61 at tt)  at most 7 dB           ff_hot            extracted, .noise
+noise figure at tt, stretch        4.61 dB, not met      at most 3 dB           tt                extracted, .noise
+M1's gate resistance               0.26 ohm              at most 5 ohm          ss_cold           computed from the drawing
+gain, 46 dB range                  46.12 to 46.24 dB     45.5 to 46.5 dB        ss_hot            extracted
+gain, 60 dB range                  59.89 to 60.08 dB     59.5 to 60.5 dB        ff_hot            extracted
+gain under mismatch, 46 dB         46.15 to 46.25 dB     45.5 to 46.5 dB        30 samples, tt    extracted
+gain under mismatch, 60 dB         60.03 to 60.10 dB     59.5 to 60.5 dB        30 samples, tt    extracted
+-3 dB frequency, 46 dB range       13.6 MHz              at least 500 kHz       ss_hot            extracted
+-3 dB frequency, 60 dB range       1.92 MHz              at least 500 kHz       ss_hot            extracted
+THD, 0.8 V, 100 kHz, 46 dB         -62.6 dB              at most -60 dB         ff_hot            extracted, transient
+THD, 0.8 V, 100 kHz, 60 dB         -61.2 dB              at most -50 dB         ff_hot            extracted, transient
+phase margin, 46 dB range          61.4 deg              at least 50 deg        ff_cold           extracted
+phase margin, 60 dB range          83.8 deg              at least 50 deg        ff_cold           extracted
+phase margin, gate-bias loop       71.8 deg              at least 50 deg        ff_hot            extracted
+bias start-up, to 2%               359 us                at most 500 us         ss_hot            extracted, transient
+supply power                       9.41 mW               at most 10 mW          tt only           extracted, transient
+dynamic range, 46 dB range         61.8 dB               at least 56 dB         ff_hot            model
+dynamic range, stretch             61.8 dB, met          at least 60 dB         ff_hot            model
+model NF against transistors       0.13 dB               at most 1 dB           ss_hot            model and extracted
+=================================  ====================  =====================  ================  ======================
+
+Figures for the user, from the datasheet runs (extracted unless named):
+
+=================================  =========================================  ======================
+Figure                             Value                                      Source
+=================================  =========================================  ======================
+OUT's DC point                     0.80 V (ss_cold) to 1.02 V (ff_cold)       extracted
+OUT's spread, 30 samples at tt     sigma 2.9 mV (46 dB), 12.6 mV (60 dB);     extracted
+                                   0.889 V to 0.944 V in the 60 dB range
+supply current                     5.02 mA (ss_cold) to 5.35 mA (ff_cold)     extracted
+supply current, EN low             0.6 nA (ss_cold) to 432 nA (ff_hot)        extracted
+IBIAS pin voltage at 10 uA         0.574 V (ff_hot) to 0.682 V (ss_cold)      extracted
+EN pin current                     0 nA (the kit's models carry no gate       extracted
+                                   current, so this does not bound leakage)
+PSRR at 100 kHz                    60.6 dB (ss_cold) to 65.5 dB (ff_hot),     extracted
+                                   the same in both ranges
+recovery after EN, to 10 mV        568 to 786 us (46 dB), 760 to 1340 us      extracted
+                                   (60 dB), worst at ss_hot
+power-up until OUT within 10 mV    120 to 177 ms (46 dB), 15 to 93 ms         schematic (tt also
+                                   (60 dB), with a 1 uF coupling capacitor    extracted)
+optimum source resistance          1.04 to 1.18 kohm at 100 kHz               model
+                                   (sweep least at 1 kohm at tt)              and sweep at tt
+THD at 0.8 V, model                -63.7 dB (46 dB), -62.2 dB (60 dB)         model
+                                   at ff_hot
+largest output at -60 dB THD       1.03 V peak-to-peak at ff_hot, above       model
+                                   1.08 V elsewhere
+output noise, 10 to 500 kHz        242 to 298 uV (model), 230 to 289 uV       model and .noise
+                                   (.noise), 46 dB range
+=================================  =========================================  ======================
+
+Curves
+------
+
+The curves are drawn by ``make plots`` (``benches/plots.py``) from the
+folders of the sign-off run of commit 26239ca and from ``doc/rs_sweep.csv``.
+
+Gain against frequency at tt, from the model bench's AC run of the whole
+amplifier and from the model:
+
+.. image:: gain.png
+
+Input noise density of the amplifier alone and noise figure from 50 ohm at
+tt, 60 dB range, from ``.noise`` and from the model. Below about 2 kHz the
+model overstates the noise, because it refers the sink's noise through the
+string as if the loop were closed at every frequency. The band of the dynamic
+range starts at 10 kHz:
+
+.. image:: noise.png
+
+F - 1 against the source resistance at 100 kHz and tt, 60 dB range, with
+both sides of the model and the points of the ngspice sweep:
+
+.. image:: source_resistance.png
+
+THD at 100 kHz against the output level from the model at every corner, with
+the transistors' THD at 0.8 V peak-to-peak as dots:
+
+.. image:: thd.png
+
+The drawn core, lusir_core, 303 x 214 um:
+
+.. image:: lusir_core_layout.png
+
+Noise
+-----
+
+At 100 kHz from 50 ohm the amplifier adds 1.23 nV/rtHz at tt to the source's
+0.90 nV/rtHz. The ``.noise`` breakdown of the model bench splits it, as
+input-referred density at tt, into the core at 0.76 nV/rtHz (M1 with its
+flicker, R_G and R_F), lusir_bias at 0.70 and lusir_stage1 at 0.66 (the
+folding sink and its lines), with the gate bias, stage 2 and the board parts
+below 0.08 each. The 3 dB stretch figure is not met for this reason: the sink
+and its reference carry as much noise as M1.
+
+F - 1 falls as 1/R_s on the left of the source-resistance curve, where the
+gate, the string and the voltage noise at M1's gate sit, and rises with R_s on
+the right, where the current noise into IN sits. That current comes from R_B
+and from the gate bias's voltage noise through R_B. The input capacitance
+term is more than three orders below it at 10 kohm, where the model gives
+F - 1 = 0.747 against 0.753 from the sweep. The optimum lies near 1.1 kohm at
+every corner (0.69 dB at tt in the sweep), so the 50 ohm detector sits 22
+times below it, where F - 1 is 1.9 (4.61 dB) at tt. A step-up transformer of
+about 1:4.7 in turns would bring a 50 ohm source to the optimum, which is
+outside this IP.
+
+Below about 50 kHz the noise of the bias lines rises above M1's, as their
+filters roll off only above a few kilohertz. At tt the noise figure is 21 dB
+at 10 kHz and 41 dB at 1 kHz (``doc/noise_spectrum_tt.csv``). The dynamic
+range pays 2.8 dB for it at tt (design notes, noise below the band).
+
+Distortion and dynamic range
+----------------------------
+
+The dynamic range is the largest output at -60 dB THD in the 46 dB range,
+over the output noise from 10 kHz to 500 kHz with the 50 ohm source at 290 K.
+Both come from the model. At four corners THD stays below -60 dB up to the
+largest swing that the model's stage-2 run covers (1.08 to 1.18 V
+peak-to-peak), so the figure there is a lower bound. At ff_hot, where the
+driver of stage 2 runs near weak inversion, -60 dB is reached at 1.03 V.
+
+================  ========  ===========  ==========  ===============  ===============
+Corner            DR46      Output at    Output      THD 0.8 V,       THD 0.8 V,
+                            -60 dB       noise       46 dB, model     46 dB, .tran
+================  ========  ===========  ==========  ===============  ===============
+tt                63.7 dB   1.15 V (*)   267 uV      -87.3 dB         -82.9 dB
+ss_cold           64.4 dB   1.13 V (*)   242 uV      -87.8 dB         -82.7 dB
+ss_hot            62.8 dB   1.08 V (*)   277 uV      -79.2 dB         -77.2 dB
+ff_cold           64.1 dB   1.18 V (*)   260 uV      -93.6 dB         -83.6 dB
+ff_hot            61.8 dB   1.03 V       298 uV      -63.7 dB         -62.6 dB
+================  ========  ===========  ==========  ===============  ===============
+
+(*) the largest swing that the fit covers, with THD still below -60 dB.
+
+Where the transistors distort most (ff_hot, ss_hot), the model reads 1 to 2 dB
+less THD than the transient. Where they read -83 dB at three corners alike,
+the transient's own floor is suspected and the model reads less. The model's
+output noise is 2.6 to 5.1% above the ``.noise`` integral at every corner.
+
+The model
+---------
+
+``lusir/model.py`` carries the quantities as equations, and the model bench
+(``benches/model.py``, the ``model`` bench of ``signoff/lusir.toml``) takes
+their parameters from block runs at the same corner:
+
+- M1's g_m, g_ds, C_in and gate-referred noise spectrum from lusir_core,
+  extracted, with its pins held at the amplifier's operating point;
+  gamma and the flicker term are fitted to that spectrum.
+- R_G and R_F of each range, and the string's large-signal curve, from the
+  same core run, with the board's metal, bond and ESR in series with R_G.
+- The current noise that M1 must carry for the folding sink and X's source,
+  the current noise into S and into IN, from lusir_bias, lusir_gatebias and
+  lusir_stage1 with S, D1, X and IN held.
+- The main loop's return ratio by double injection at the FB pair, fitted
+  with the pair of CAP, the dominant pole, a doublet and an output pole pair.
+- Stage 2's inverse polynomial from a transient with X driven, its
+  admittances at the harmonics, and stage 1's output current against X.
+
+The noise factor is F = 1 + (T/T0)(r_g + R_G)/R_s + e_n^2/(4kT0 R_s) +
+e_n^2 (2 pi f C_in)^2 R_s/(4kT0) + i_n^2 R_s/(4kT0), where R_G is the
+string's noise resistance seen at the input (R_G in parallel with R_F), e_n^2
+is M1's 4kT gamma/g_m with its flicker plus the sink's and S source's noise
+referred through 1/g_m and the string, and i_n is the current noise into IN.
+The same bench runs ``.noise`` of the whole amplifier, and the model's NF at
+100 kHz from 50 ohm agrees with it at every corner:
+
+================  ==========  ============  ==========  ==========  ==========
+Corner            NF model    NF .noise     Difference  Gain 46     Gain 60
+                                                        error       error
+================  ==========  ============  ==========  ==========  ==========
+tt                4.56 dB     4.61 dB       0.05 dB     +0.07 dB    +0.08 dB
+ss_cold           3.74 dB     3.78 dB       0.04 dB     +0.08 dB    +0.08 dB
+ss_hot            5.18 dB     5.31 dB       0.13 dB     +0.06 dB    +0.07 dB
+ff_cold           3.98 dB     3.96 dB       0.02 dB     +0.07 dB    +0.07 dB
+ff_hot            5.60 dB     5.69 dB       0.09 dB     +0.07 dB    +0.07 dB
+================  ==========  ============  ==========  ==========  ==========
+
+The gain errors are the model's gain at 100 kHz less that of the same
+bench's AC run. The loop fit is within 1.4 dB and 5.1 degrees wherever |T| is
+above -20 dB, and it is weakest at 30 to 40 MHz. The model's -3 dB frequency
+runs 6 to 10% above the ac bench's in the 46 dB range, whose corner lies
+there, and 1 to 2% above it in the 60 dB range.
+
+Application notes
+-----------------
+
+Recovery after EN. While EN is low every current stops and CAP holds its
+charge to within 0.08 mV over 100 us. When EN rises, the bias lines return
+over about 200 us and OUT swings close to the rails before settling, for 0.6
+to 1.3 ms in all (design notes, recovery after EN and power-up settling).
+A system that gates LUSIR should blank OUT for 1.5 ms after EN rises.
+
+Power-up. CAP charges from the S source in a few milliseconds, and IN charges
+through R_B and the coupling capacitor with a time constant of 40 ms for
+1 uF. OUT follows IN in the 46 dB range and is within 10 mV after 120 to
+177 ms. A smaller coupling capacitor shortens this in proportion and raises
+the low-frequency corner of the input network.
+
+Supply. PSRR at 100 kHz is 60.6 dB at least, referred to the input, so
+supply ripple reaches OUT nearly at full size in the 60 dB range. The supply
+should be filtered to the level that the application's noise allows.

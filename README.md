@@ -66,8 +66,13 @@ builds (303 x 214 um):
 
 ## Results
 
-Every figure below is from `signoff run signoff/lusir.toml` on the circuit of
-the commit that carries this table, at the five corners of the specification's
+The datasheet, `doc/datasheet.rst`, gives every figure with its source and
+run, the curves, the figures that no row holds (recovery after EN, power-up,
+supply rejection, the output's DC point and spread, the pin currents) and
+notes on noise and distortion.
+
+Every figure below is from `signoff run signoff/lusir.toml` on commit 26239ca,
+at the five corners of the specification's
 table: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 105 C),
 ff_cold (1.98 V, -40 C) and ff_hot (1.62 V, 105 C), with res and cap high at
 ss and low at ff. lusir_core is simulated from its drawn layout with extracted
@@ -97,7 +102,9 @@ The worst corner is given, and the range where it helps.
 | pm_gatebias | 71.8 deg | at least 50 deg | ff_hot | core extracted, rest schematic |
 | startup | 359 us | at most 500 us | ss_hot | core extracted, rest schematic |
 | power | 9.41 mW | at most 10 mW | tt | core extracted, rest schematic |
-| dr46, dr46_stretch, model_nf | | | | the model is not built yet |
+| dr46 | 61.8 dB | at least 56 dB | ff_hot (63.7 at tt) | model, from block runs on the extracted core |
+| dr46_stretch | 61.8 dB | at least 60 dB, stretch | ff_hot | model, met |
+| model_nf | 0.13 dB | at most 1 dB | ss_hot (0.05 at tt) | model against `.noise` of the same corner |
 
 Rows of the project's own, from the same run:
 
@@ -123,9 +130,22 @@ against 60.33 to 60.63 dB and 46.28 to 46.78 dB). Each block's benches were
 also run once at the crossings of the specification's ranges by `make
 crossings`, which writes `doc/crossings.rst`.
 
-What is not met or not built yet stands in `signoff/pending`, which CI prints.
-The design's failures and their fixes are in `doc/design_notes.rst`, and the
-review of the plan and its changes in `doc/design_review.rst`.
+The dynamic range and the model's agreement come from the `model` bench, a
+Python command that runs lusir_core (extracted), the bias lines with stage 1,
+stage 2 and the main loop as block runs at each corner, builds the model of
+`lusir/model.py` on them and runs `.noise` of the whole amplifier beside it.
+Three faults are planted by the sign-off in a copy of the project, each a
+patch in `tests/faults/`: the range switch's gates swapped in both views
+(caught by gain60), the NS line's filter capacitor drawn at a tenth of its
+area (caught by dr46, which falls to 54.9 dB at ff_hot), and a dummy's tie drawn
+one stripe too far, which shorts D1 to S in the layout alone (caught by LVS
+in `signoff/lusir_core.toml`).
+
+What is not met or not built yet stands in `signoff/pending`, which CI
+prints. At this commit it holds one line: the 3 dB noise figure at tt, a
+stretch row that the run prints as missed and that gates nothing. The design's
+failures and their fixes are in `doc/design_notes.rst`, and the review of the
+plan and its changes in `doc/design_review.rst`.
 
 ## Building and testing
 
@@ -143,6 +163,9 @@ matplotlib runs the measurement code and its tests.
 | `make layout-png` | writes `doc/lusir_core_layout.png` from the built layout |
 | `make core-metal` | writes `benches/core_metal.spice`, the metal in series with R_G, from the strap sizes in the layout script |
 | `make crossings` | runs every bench once at each crossing corner of `benches/crossings.toml` and writes `doc/crossings.rst`, outside CI |
+| `make rs-sweep` | runs `.noise` of the whole amplifier at tt for source resistances of 1 ohm to 10 kohm and the input noise spectrum, and writes `doc/rs_sweep.csv` and `doc/noise_spectrum_tt.csv`, outside CI |
+| `make datasheet-runs` | runs the datasheet benches of `benches/datasheet.toml` (recovery after EN, power-up, PSRR, DC point and spread, pin currents) and writes `doc/datasheet_runs.rst`, outside CI (about 27 minutes) |
+| `make plots` | draws the datasheet's curves into `doc/` from the last `signoff run` and the recorded sweep |
 | `signoff sim signoff/lusir.toml BENCH --corner tt` | runs one bench at one corner while designing (`--schematic` skips the extraction) |
 
 CI runs `.ci/run`, which installs what the project uses and calls `make
@@ -153,9 +176,9 @@ test`.
 | Folder | Contents |
 |---|---|
 | `cells/` | the five leaf cells as xschem schematics, and the two SPICE levels above them (`lusir_amp.spice`, `lusir.spice`) |
-| `benches/` | one ngspice deck per bench, the shared fixture, the THD post-processing script, the crossing corners and their script |
+| `benches/` | one ngspice deck per bench, the shared fixture, the THD post-processing script, the model bench, the crossing corners, the datasheet benches and sweep, their scripts and the plotting script |
 | `layout/` | the Magic Tcl script of the drawn core, the strap-metal calculation and the PNG writer |
-| `lusir/` | measurement code (THD, integrated noise, reading ngspice records) |
+| `lusir/` | measurement code (THD, integrated noise, reading ngspice records), the model of noise, gain and distortion (`model.py`), the decks of its block runs (`blockruns.py`) and its stored parameters (`record.py`) |
 | `signoff/` | the sign-off configurations (`lusir.toml`, kind models, and `lusir_core.toml`, kind analog), the locked limits and the pending list |
 | `tests/` | pytest tests, project-written inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | the design review, the design notes, the crossing table and the layout picture |
+| `doc/` | the datasheet and its curves, the design review, the design notes, the crossing table, the datasheet runs and the recorded sweeps |
