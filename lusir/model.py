@@ -355,17 +355,23 @@ def fit_inverse(time, x, y, degree=7):
     return solution[:degree], float(np.max(np.abs(y_centre))), residual
 
 
-def fit_drive(x, current, degree=4):
-    """h_2 .. h_n of the current taken from X, -i(x) + i(0) + i'(0) x, against x."""
+def fit_sweep(x, y, degree, what):
+    """Polynomial of y in x/span by least squares; returns the coefficients and span."""
     x = np.asarray(x, dtype=float)
-    current = np.asarray(current, dtype=float)
-    if x.size < degree + 4 or x.shape != current.shape:
-        raise ValueError("stage 1's sweep is too short or its columns differ in length")
-    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(current))):
-        raise ValueError("stage 1's sweep holds NaN or infinity")
+    y = np.asarray(y, dtype=float)
+    if x.size < degree + 4 or x.shape != y.shape:
+        raise ValueError(f"{what} is too short or its columns differ in length")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise ValueError(f"{what} holds NaN or infinity")
     span = float(np.max(np.abs(x)))
     matrix = np.stack([(x / span) ** k for k in range(degree + 1)], axis=1)
-    solution, *_ = np.linalg.lstsq(matrix, -current, rcond=None)
+    solution, *_ = np.linalg.lstsq(matrix, y, rcond=None)
+    return solution, span
+
+
+def fit_drive(x, current, degree=4):
+    """h_2 .. h_n of the current taken from X, -i(x) + i(0) + i'(0) x, against x."""
+    solution, span = fit_sweep(x, -np.asarray(current, dtype=float), degree, "stage 1's sweep")
     return solution[2:] / span ** np.arange(2, degree + 1)
 
 
@@ -418,16 +424,7 @@ class StringCurve:
 
 
 def fit_string_curve(current, voltage, degree=5):
-    current = np.asarray(current, dtype=float)
-    voltage = np.asarray(voltage, dtype=float)
-    if current.size < degree + 4 or current.shape != voltage.shape:
-        raise ValueError("string sweep is too short or its columns differ in length")
-    if not (np.all(np.isfinite(current)) and np.all(np.isfinite(voltage))):
-        raise ValueError("string sweep holds NaN or infinity")
-    span = float(np.max(np.abs(current)))
-    matrix = np.stack([(current / span) ** k for k in range(degree + 1)], axis=1)
-    solution, *_ = np.linalg.lstsq(matrix, voltage, rcond=None)
-    return StringCurve(solution, span)
+    return StringCurve(*fit_sweep(current, voltage, degree, "string sweep"))
 
 
 def string_harmonics(amplitude, curve, count=5):
