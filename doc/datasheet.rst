@@ -18,9 +18,6 @@ capacitor.
 
 A designer using the block provides the coupling capacitor, the capacitor on
 CAP, a 10 uA reference into IBIAS and the two logic levels on EN and RANGE.
-The sections below give the pins and conditions, the figures, the curves,
-the notes on noise and distortion, and how the model behind some of the
-figures is built.
 
 Pins
 ----
@@ -59,77 +56,296 @@ signal band                 10 kHz to 500 kHz
 Figures
 -------
 
-The figures come from four sources. The sign-off run is ``signoff run
+Each figure names its run. The sign-off run (S in the table) is ``signoff run
 signoff/lusir.toml`` on commit 26239ca, at the five corners of the
 specification's table: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot
 (1.62 V, 105 C), ff_cold (1.98 V, -40 C) and ff_hot (1.62 V, 105 C), with res
 and cap high at ss and low at ff. In it lusir_core is simulated from its drawn
-layout with extracted capacitance (extracted in the table), and the other
+layout with extracted capacitance (extracted in the table) and the other
 blocks from their schematics with estimated wire loads. Mismatch runs 30
-fixed-seed samples at tt. The datasheet runs are ``make datasheet-runs`` on
-commit 66a3f1f, whose circuit is the same, recorded in
-``doc/datasheet_runs.rst``. The source-resistance sweep is ``make rs-sweep``
-on commit 2863ce7, also the same circuit, recorded in ``doc/rs_sweep.csv``.
-Model figures come from the model bench of the sign-off run, built from block
-runs at the same corner (see the model below). Every noise figure comes from
-ngspice's ``.noise``, with the source's share moved to 290 K.
+fixed-seed samples at tt. Model figures come from the model bench of the same
+run (see the model below). The datasheet runs (D) are ``make datasheet-runs``
+on commit 66a3f1f, recorded in ``doc/datasheet_runs.rst``, and the sweep (R)
+is ``make rs-sweep`` on commit 2863ce7, recorded in ``doc/rs_sweep.csv``. Both
+commits carry the same circuit as 26239ca. Every noise figure comes from
+ngspice's ``.noise``, with the source's share moved to 290 K. A row is held at
+every corner unless its worst corner says otherwise, and figures without a
+limit are not rows.
 
-Rows of the specification, each held at every corner unless named:
+.. list-table::
+   :header-rows: 1
+   :widths: 26 20 14 12 16 4
 
-=================================  ====================  =====================  ================  ======================
-Figure                             Value                 Limit                  Worst at          Source
-=================================  ====================  =====================  ================  ======================
-output at 0.4 mV in, 60 dB         0.804 V               0.755 to 0.848 V       tt                extracted, transient
-output at 0.4 mV in, 60 dB         0.787 to 0.806 V      0.755 to 0.848 V       ff_hot            extracted, transient
-noise figure, 100 kHz, 60 dB       5.69 dB (4.61 at tt)  at most 7 dB           ff_hot            extracted, .noise
-noise figure at tt, stretch        4.61 dB, not met      at most 3 dB           tt                extracted, .noise
-M1's gate resistance               0.26 ohm              at most 5 ohm          ss_cold           computed from the drawing
-gain, 46 dB range                  46.12 to 46.24 dB     45.5 to 46.5 dB        ss_hot            extracted
-gain, 60 dB range                  59.89 to 60.08 dB     59.5 to 60.5 dB        ff_hot            extracted
-gain under mismatch, 46 dB         46.15 to 46.25 dB     45.5 to 46.5 dB        30 samples, tt    extracted
-gain under mismatch, 60 dB         60.03 to 60.10 dB     59.5 to 60.5 dB        30 samples, tt    extracted
--3 dB frequency, 46 dB range       13.6 MHz              at least 500 kHz       ss_hot            extracted
--3 dB frequency, 60 dB range       1.92 MHz              at least 500 kHz       ss_hot            extracted
-THD, 0.8 V, 100 kHz, 46 dB         -62.6 dB              at most -60 dB         ff_hot            extracted, transient
-THD, 0.8 V, 100 kHz, 60 dB         -61.2 dB              at most -50 dB         ff_hot            extracted, transient
-phase margin, 46 dB range          61.4 deg              at least 50 deg        ff_cold           extracted
-phase margin, 60 dB range          83.8 deg              at least 50 deg        ff_cold           extracted
-phase margin, gate-bias loop       71.8 deg              at least 50 deg        ff_hot            extracted
-bias start-up, to 2%               359 us                at most 500 us         ss_hot            extracted, transient
-supply power                       9.41 mW               at most 10 mW          tt only           extracted, transient
-dynamic range, 46 dB range         61.8 dB               at least 56 dB         ff_hot            model
-dynamic range, stretch             61.8 dB, met          at least 60 dB         ff_hot            model
-model NF against transistors       0.13 dB               at most 1 dB           ss_hot            model and extracted
-=================================  ====================  =====================  ================  ======================
-
-Figures for the user, from the datasheet runs (extracted unless named):
-
-=================================  =========================================  ======================
-Figure                             Value                                      Source
-=================================  =========================================  ======================
-OUT's DC point                     0.80 V (ss_cold) to 1.02 V (ff_cold)       extracted
-OUT's spread, 30 samples at tt     sigma 2.9 mV (46 dB), 12.6 mV (60 dB);     extracted
-                                   0.889 V to 0.944 V in the 60 dB range
-supply current                     5.02 mA (ss_cold) to 5.35 mA (ff_cold)     extracted
-supply current, EN low             0.6 nA (ss_cold) to 432 nA (ff_hot)        extracted
-IBIAS pin voltage at 10 uA         0.574 V (ff_hot) to 0.682 V (ss_cold)      extracted
-EN pin current                     0 nA (the kit's models carry no gate       extracted
-                                   current, so this does not bound leakage)
-PSRR at 100 kHz                    60.6 dB (ss_cold) to 65.5 dB (ff_hot),     extracted
-                                   the same in both ranges
-recovery after EN, to 10 mV        568 to 786 us (46 dB), 760 to 1340 us      extracted
-                                   (60 dB), worst at ss_hot
-power-up until OUT within 10 mV    120 to 177 ms (46 dB), 15 to 93 ms         schematic (tt also
-                                   (60 dB), with a 1 uF coupling capacitor    extracted)
-optimum source resistance          1.04 to 1.18 kohm at 100 kHz               model
-                                   (sweep least at 1 kohm at tt)              and sweep at tt
-THD at 0.8 V, model                -63.7 dB (46 dB), -62.2 dB (60 dB)         model
-                                   at ff_hot
-largest output at -60 dB THD       1.03 V peak-to-peak at ff_hot, above       model
-                                   1.08 V elsewhere
-output noise, 10 to 500 kHz        242 to 298 uV (model), 230 to 289 uV       model and .noise
-                                   (.noise), 46 dB range
-=================================  =========================================  ======================
+   * - Figure
+     - Value
+     - Limit
+     - Worst at
+     - Source
+     - Run
+   * - output at 0.4 mV in, 60 dB range
+     - 0.804 V
+     - 0.755 to 0.848 V
+     - tt only
+     - extracted
+     - S
+   * - output at 0.4 mV in, 60 dB range
+     - 0.787 to 0.806 V
+     - 0.755 to 0.848 V
+     - ff_hot
+     - extracted
+     - S
+   * - noise figure, 100 kHz, 60 dB range
+     - 5.69 dB (4.61 at tt)
+     - at most 7 dB
+     - ff_hot
+     - extracted, .noise
+     - S
+   * - noise figure at tt, stretch
+     - 4.61 dB, not met
+     - at most 3 dB
+     - tt only
+     - extracted, .noise
+     - S
+   * - M1's gate resistance
+     - 0.26 ohm
+     - at most 5 ohm
+     - ss_cold
+     - from the drawing
+     - S
+   * - gain, 46 dB range
+     - 46.12 to 46.24 dB
+     - 45.5 to 46.5 dB
+     - ss_hot
+     - extracted
+     - S
+   * - gain, 60 dB range
+     - 59.89 to 60.08 dB
+     - 59.5 to 60.5 dB
+     - ff_hot
+     - extracted
+     - S
+   * - gain under mismatch, 46 dB range
+     - 46.15 to 46.25 dB
+     - 45.5 to 46.5 dB
+     - 30 samples, tt
+     - extracted
+     - S
+   * - gain under mismatch, 60 dB range
+     - 60.03 to 60.10 dB
+     - 59.5 to 60.5 dB
+     - 30 samples, tt
+     - extracted
+     - S
+   * - -3 dB frequency, 46 dB range
+     - 13.6 MHz
+     - at least 500 kHz
+     - ss_hot
+     - extracted
+     - S
+   * - -3 dB frequency, 60 dB range
+     - 1.92 MHz
+     - at least 500 kHz
+     - ss_hot
+     - extracted
+     - S
+   * - THD, 0.8 V, 100 kHz, 46 dB range
+     - -62.6 dB
+     - at most -60 dB
+     - ff_hot
+     - extracted
+     - S
+   * - THD, 0.8 V, 100 kHz, 60 dB range
+     - -61.2 dB
+     - at most -50 dB
+     - ff_hot
+     - extracted
+     - S
+   * - phase margin, 46 dB range
+     - 61.4 deg
+     - at least 50 deg
+     - ff_cold
+     - extracted
+     - S
+   * - phase margin, 60 dB range
+     - 83.8 deg
+     - at least 50 deg
+     - ff_cold
+     - extracted
+     - S
+   * - phase margin, gate-bias loop
+     - 71.8 deg
+     - at least 50 deg
+     - ff_hot
+     - extracted
+     - S
+   * - bias start-up, to 2%
+     - 359 us
+     - at most 500 us
+     - ss_hot
+     - extracted
+     - S
+   * - supply power
+     - 9.41 mW
+     - at most 10 mW
+     - tt only
+     - extracted
+     - S
+   * - dynamic range, 46 dB range
+     - 61.8 dB
+     - at least 56 dB
+     - ff_hot
+     - model
+     - S
+   * - dynamic range, stretch
+     - 61.8 dB, met
+     - at least 60 dB
+     - ff_hot
+     - model
+     - S
+   * - model NF less transistors' NF
+     - 0.13 dB
+     - at most 1 dB
+     - ss_hot
+     - model, .noise
+     - S
+   * - OUT less S under mismatch, 60 dB
+     - -17 to +35 mV
+     - -100 to 100 mV
+     - 30 samples, tt
+     - extracted
+     - S
+   * - off switch's junction bias, cold start
+     - 5.8 mV
+     - at most 300 mV
+     - ss_hot
+     - extracted
+     - S
+   * - stage-1 saturation margin
+     - 84.5 mV
+     - at least 50 mV
+     - ss_cold
+     - extracted
+     - S
+   * - CAP's change, EN low for 100 us
+     - 0.076 mV
+     - at most 0.1 mV
+     - ff_hot
+     - extracted
+     - S
+   * - stage-2 sink's drain-gate voltage through an overload
+     - 1.92 V
+     - at most 1.95 V
+     - ff_cold
+     - extracted
+     - S
+   * - phase margin, gate-bias shunt loop
+     - 72.7 deg
+     - at least 50 deg
+     - ff_cold
+     - extracted
+     - S
+   * - gate bias error, FVO less VREF
+     - -0.83 to +1.31 mV
+     - -5 to 5 mV
+     - ff_cold
+     - extracted
+     - S
+   * - gate-bias loop gain at 10 Hz
+     - 34.1 dB
+     - at least 25 dB
+     - ff_hot
+     - extracted
+     - S
+   * - gate bias at ff, 1.98 V, 105 C
+     - 0.94 mV, 70.5 deg
+     - 5 mV, 50 deg
+     - that crossing
+     - extracted
+     - S
+   * - OUT's DC point
+     - 0.80 to 1.02 V
+     -  
+     - ss_cold, ff_cold
+     - extracted
+     - D
+   * - OUT's spread, 30 samples at tt
+     - sigma 2.9 mV (46 dB), 12.6 mV (60 dB), 0.889 to 0.944 V at 60 dB
+     -  
+     - tt
+     - extracted
+     - D
+   * - supply current
+     - 5.02 to 5.35 mA
+     -  
+     - ff_cold
+     - extracted
+     - D
+   * - supply current, EN low
+     - 0.6 to 432 nA
+     -  
+     - ff_hot
+     - extracted
+     - D
+   * - IBIAS pin voltage at 10 uA
+     - 0.574 to 0.682 V
+     -  
+     - ff_hot, ss_cold
+     - extracted
+     - D
+   * - EN pin current
+     - 0 nA (no gate current in the kit's models)
+     -  
+     - every corner
+     - extracted
+     - D
+   * - PSRR at 100 kHz, either range
+     - 60.6 dB
+     -  
+     - ss_cold
+     - extracted
+     - D
+   * - recovery after EN, to 10 mV
+     - 786 us (46 dB), 1340 us (60 dB)
+     -  
+     - ss_hot
+     - extracted
+     - D
+   * - power-up until OUT within 10 mV with 1 uF coupling
+     - 177 ms (46 dB), 93 ms (60 dB)
+     -  
+     - ss_hot
+     - schematic (tt also extracted)
+     - D
+   * - optimum source resistance, 100 kHz
+     - 1.04 to 1.18 kohm
+     -  
+     - every corner
+     - model
+     - S
+   * - F - 1 at the optimum, tt
+     - 0.173 (0.69 dB) at 1 kohm
+     -  
+     - tt only
+     - .noise
+     - R
+   * - THD at 0.8 V, model
+     - -63.7 dB (46), -62.2 (60)
+     -  
+     - ff_hot
+     - model
+     - S
+   * - largest output at -60 dB THD, 46 dB
+     - 1.03 V peak-to-peak
+     -  
+     - ff_hot
+     - model
+     - S
+   * - output noise, 10 to 500 kHz, 46 dB
+     - 298 uV (model), 289 uV (.noise)
+     -  
+     - ff_hot
+     - model, .noise
+     - S
 
 Curves
 ------
@@ -144,9 +360,8 @@ amplifier and from the model:
 
 Input noise density of the amplifier alone and noise figure from 50 ohm at
 tt, 60 dB range, from ``.noise`` and from the model. Below about 2 kHz the
-model overstates the noise, because it refers the sink's noise through the
-string as if the loop were closed at every frequency. The band of the dynamic
-range starts at 10 kHz:
+model reads more than the transistors. The cause was not traced, since the
+band of the dynamic range starts at 10 kHz:
 
 .. image:: noise.png
 
@@ -156,7 +371,7 @@ both sides of the model and the points of the ngspice sweep:
 .. image:: source_resistance.png
 
 THD at 100 kHz against the output level from the model at every corner, with
-the transistors' THD at 0.8 V peak-to-peak as dots:
+the transistors' THD at 0.8 V peak-to-peak as markers:
 
 .. image:: thd.png
 
@@ -259,10 +474,10 @@ ff_hot            5.60 dB     5.69 dB       0.09 dB     +0.07 dB    +0.07 dB
 ================  ==========  ============  ==========  ==========  ==========
 
 The gain errors are the model's gain at 100 kHz less that of the same
-bench's AC run. The loop fit is within 1.4 dB and 5.1 degrees wherever |T| is
-above -20 dB, and it is weakest at 30 to 40 MHz. The model's -3 dB frequency
-runs 6 to 10% above the ac bench's in the 46 dB range, whose corner lies
-there, and 1 to 2% above it in the 60 dB range.
+bench's AC run. The loop fit is within 1.4 dB and 5.1 degrees wherever the
+loop gain is above -20 dB, and it is weakest at 30 to 40 MHz. The model's
+-3 dB frequency runs 6 to 10% above the ac bench's in the 46 dB range, whose
+corner lies near there, and 1 to 2% above it in the 60 dB range.
 
 Application notes
 -----------------
