@@ -475,9 +475,10 @@ ff_hot            5.60 dB     5.69 dB       0.09 dB     +0.07 dB    +0.07 dB
 
 The gain errors are the model's gain at 100 kHz less that of the same
 bench's AC run. The loop fit is within 1.4 dB and 5.1 degrees wherever the
-loop gain is above -20 dB, and it is weakest at 30 to 40 MHz. The model's
--3 dB frequency runs 6 to 10% above the ac bench's in the 46 dB range, whose
-corner lies near there, and 1 to 2% above it in the 60 dB range.
+loop gain is above -20 dB. Its largest errors sit at 13 to 50 MHz in the
+46 dB range, around that range's -3 dB point, and at 8 to 25 kHz in the 60 dB
+range, where the doublet is. The model's -3 dB frequency runs 6 to 10% above
+the ac bench's in the 46 dB range and 1 to 2% above it in the 60 dB range.
 
 Application notes
 -----------------
