@@ -437,10 +437,10 @@ def stage2_deck(corner, op, load):
         + "vdd VDD 0 {vdd}\n"
         + BIAS_BLOCKS
         + "vsp IN 0 dc {vin0}\n"
-        + "* the string from OUT to S, which follows IN, and the pin's load\n"
         + "xstage2 X OUT VDD 0 N2 ENB lusir_stage2\n"
         + f"vx X 0 dc {{vx0}} ac 0 sin({{vx0}} {{ax}} {F_SIGNAL:.6g} 0 0 0)\n"
         + "cwx X 0 60f\n"
+        + "* the string from OUT to S, which follows IN, and the pin's load\n"
         + "rload OUT RET {rl}\n"
         + "vret RET 0 dc {vret0}\n"
         + "cwo OUT 0 100f\n"
