@@ -79,7 +79,7 @@ def transistor_output_noise(corner, gain, temperature):
     freq, data = read_wrdata(corner.folder / f"noise{gain}.txt", scale="frequency",
                              columns=["inoise_spectrum", "onoise_spectrum", "source_out"])
     power = data["onoise_spectrum"] ** 2 - data["source_out"] ** 2 * (1 - model.T0 / temperature)
-    return integrated_noise(freq, np.sqrt(power), *BAND), freq, data
+    return integrated_noise(freq, np.sqrt(power), *BAND)
 
 
 # Blocks
@@ -193,7 +193,7 @@ def main():
     # Dynamic range in the 46 dB range
     amp46 = amplifiers[46]
     noise_model = model.output_noise_rms(amp46, R_SOURCE, *BAND)
-    noise_transistor, _, _ = transistor_output_noise(corner, 46, temperature)
+    noise_transistor = transistor_output_noise(corner, 46, temperature)
     largest, at_swing = model.largest_output(THD_LIMIT_DB, runs.F_SIGNAL, stages[46], amp46.loop,
                                              curves[46])
     dr46 = model.dynamic_range_db(largest, noise_model)

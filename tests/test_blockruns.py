@@ -37,7 +37,7 @@ def test_printed_rejects_garbled_logs(log, message):
 # Per-generator breakdown
 
 def test_breakdown_groups_generators_by_block():
-    blocks = blockruns.read_breakdown(CASES / "breakdown_small.raw")
+    blocks = blockruns.read_breakdown(CASES / "breakdown_small.txt")
     assert blocks["core"] == pytest.approx(9e-14)
     assert blocks["stage1"] == pytest.approx(4e-14)
     assert blocks["bias"] == pytest.approx(1e-14)
@@ -47,7 +47,7 @@ def test_breakdown_groups_generators_by_block():
 
 def test_breakdown_rejects_a_cut_file():
     with pytest.raises(ValueError):
-        blockruns.read_breakdown(CASES / "breakdown_cut.raw")
+        blockruns.read_breakdown(CASES / "breakdown_cut.txt")
 
 
 def test_breakdown_rejects_a_missing_file(tmp_path):
