@@ -51,17 +51,15 @@ def amplifier_run(corner):
     return op, fixture
 
 
-def transistor_budget(corner):
+def transistor_budget(corner, gain):
     """Input-referred noise of each block at 100 kHz in the 60 dB range, from .noise."""
-    freq, data = read_wrdata(corner.folder / "noise_point.txt", scale="frequency",
-                             columns=["inoise_spectrum", "onoise_spectrum", "source_out"])
-    gain = data["onoise_spectrum"][0] / data["inoise_spectrum"][0]
     blocks = runs.read_breakdown(corner.folder / "breakdown.raw")
     return {block: math.sqrt(power) / gain for block, power in blocks.items()}
 
 
 def transistor_noise_figure(corner, fixture, temperature):
-    """NF at 100 kHz from 50 ohm at 290 K, as the noise bench takes it."""
+    """NF at 100 kHz from 50 ohm at 290 K, as the noise bench takes it, the source's
+    share and the gain from IN to OUT."""
     freq, data = read_wrdata(corner.folder / "noise_point.txt", scale="frequency",
                              columns=["inoise_spectrum", "onoise_spectrum", "source_out"])
     if abs(freq[0] - F_NOISE) > 1e-3:
@@ -71,7 +69,7 @@ def transistor_noise_figure(corner, fixture, temperature):
     share = source_in**2 / (4 * model.BOLTZMANN * temperature * fixture["rs"])
     amplifier = data["inoise_spectrum"][0] ** 2 - source_in**2
     source_290 = 4 * model.BOLTZMANN * model.T0 * fixture["rs"]
-    return 10 * math.log10((amplifier + source_290) / source_290), share
+    return 10 * math.log10((amplifier + source_290) / source_290), share, gain
 
 
 def transistor_output_noise(corner, gain, temperature):
@@ -186,9 +184,9 @@ def main():
 
     # Noise figure against the transistors
     nf_model = float(model.noise_figure_db(F_NOISE, R_SOURCE, amplifiers[60]))
-    nf_transistor, source_share = transistor_noise_figure(corner, fixture, temperature)
+    nf_transistor, source_share, gain60 = transistor_noise_figure(corner, fixture, temperature)
     terms = model.noise_terms(F_NOISE, R_SOURCE, amplifiers[60])
-    budget = transistor_budget(corner)
+    budget = transistor_budget(corner, gain60)
 
     # Dynamic range in the 46 dB range
     amp46 = amplifiers[46]

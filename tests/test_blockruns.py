@@ -64,9 +64,10 @@ def corner(folder):
 
 def test_transistor_noise_figure_of_a_recorded_run(tmp_path):
     shutil.copy(CASES / "noise_point.txt", tmp_path / "noise_point.txt")
-    nf, share = bench.transistor_noise_figure(corner(tmp_path), {"rs": 50.0}, 300.15)
+    nf, share, gain = bench.transistor_noise_figure(corner(tmp_path), {"rs": 50.0}, 300.15)
     assert nf == pytest.approx(4.609, abs=0.002)
     assert share == pytest.approx(1.0, abs=1e-3)
+    assert gain == pytest.approx(1.539318981e-06 / 1.530499474e-09, rel=1e-9)
 
 
 def test_transistor_noise_figure_rejects_a_cut_record(tmp_path):
