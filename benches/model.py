@@ -87,9 +87,8 @@ def core_run(corner, op, fixture, temperature):
     drain_current = runs.printed(log, ["core46_id"], "core")["core46_id"]
     folder = corner.folder
 
-    freq, gm = runs.read_complex(folder / "core_input60.txt", "gm_re", "gm_im")
-    _, admittance = runs.read_complex(folder / "core_input60.txt", "yin_re", "yin_im")
-    _, gds = runs.read_complex(folder / "core_output60.txt", "gds_re", "gds_im")
+    freq, (gm, admittance) = runs.read_phasors(folder / "core_input60.txt", "gm", "yin")
+    _, (gds,) = runs.read_phasors(folder / "core_output60.txt", "gds")
     at = int(np.argmin(np.abs(freq - F_NOISE)))
     g_m = float(gm[at].real)
     c_in = float(admittance[at].imag / (2 * math.pi * freq[at]))
@@ -103,8 +102,7 @@ def core_run(corner, op, fixture, temperature):
         sweep, current = read_wrdata(folder / f"core_dc{gain}.txt", scale="v-sweep",
                                      columns=["i_string"])
         curves[gain] = model.fit_string_curve(-current["i_string"], sweep - op[gain]["s"])
-        _, y_cap = runs.read_complex(folder / f"core_string{gain}.txt", "ycap_re", "ycap_im")
-        _, y_fb = runs.read_complex(folder / f"core_string{gain}.txt", "yfb_re", "yfb_im")
+        _, (y_cap, y_fb) = runs.read_phasors(folder / f"core_string{gain}.txt", "ycap", "yfb")
         strings[gain] = model.String(
             r_g=float(1 / y_cap[at].real),
             r_series=fixture["rcapmetal"] + fixture["rbond"] + fixture["resr"],
@@ -129,14 +127,14 @@ def loop_run(corner):
     runs.run_deck(corner, "loop", runs.loop_deck(corner))
     loops = {}
     for gain in runs.RANGES:
-        freq, t = runs.read_complex(corner.folder / f"loop{gain}.txt", "t_re", "t_im")
-        loops[gain] = (model.fit_loop(freq, t), freq, t)
+        freq, (t,) = runs.read_phasors(corner.folder / f"loop{gain}.txt", "t")
+        loops[gain] = model.fit_loop(freq, t)
     return loops
 
 
 def stage2_run(corner, op, strings, device, drain_current):
     runs.run_deck(corner, "fold", runs.fold_deck(corner, op, drain_current, device.g_ds))
-    _, stage1 = runs.read_complex(corner.folder / "fold46.txt", "y1_re", "y1_im")
+    _, (stage1,) = runs.read_phasors(corner.folder / "fold46.txt", "y1")
     sweep, fold = read_wrdata(corner.folder / "fold_dc46.txt", scale="v-sweep", columns=["i_fold"])
     drive = model.fit_drive(sweep - op[46]["x"], fold["i_fold"])
 
@@ -153,9 +151,8 @@ def stage2_run(corner, op, strings, device, drain_current):
         coefficients, swing, residuals[gain] = model.fit_inverse(
             time[keep], data["v(x)"][keep], data["v(out)"][keep])
 
-        freq, gain_ac = runs.read_complex(corner.folder / f"stage2_ac{gain}.txt", "a2_re", "a2_im")
-        _, driven = runs.read_complex(corner.folder / f"stage2_ac{gain}.txt", "yd_re", "yd_im")
-        _, across = runs.read_complex(corner.folder / f"stage2_ac{gain}.txt", "ya_re", "ya_im")
+        freq, (gain_ac, driven, across) = runs.read_phasors(
+            corner.folder / f"stage2_ac{gain}.txt", "a2", "yd", "ya")
         stages[gain] = model.OutputStage(coefficients, swing, freq, gain_ac,
                                          driven - across * gain_ac + stage1, across, drive)
     return stages, residuals
@@ -175,7 +172,7 @@ def main():
 
     amplifiers = {
         gain: model.Amplifier(
-            temperature=temperature, device=device, string=strings[gain], loop=loops[gain][0][0],
+            temperature=temperature, device=device, string=strings[gain], loop=loops[gain][0],
             r_gate=fixture["rg"], c_couple=fixture["ccouple"], sink=noise["sink"],
             top=noise["top"], gate_line=noise["gate"],
         )
@@ -232,11 +229,10 @@ def main():
         figures[f"en_{name}_nv"] = math.sqrt(float(value)) * 1e9
 
     for gain in runs.RANGES:
-        (loop, error_db, error_deg), freq, t = loops[gain]
+        loop, error_db, error_deg = loops[gain]
         amp = amplifiers[gain]
         gain_model = float(20 * np.log10(abs(model.closed_loop_gain(F_NOISE, amp.string, loop))))
-        gain_freq, gain_record = runs.read_complex(corner.folder / f"gain{gain}.txt", "gain_re",
-                                                   "gain_im")
+        gain_freq, (gain_record,) = runs.read_phasors(corner.folder / f"gain{gain}.txt", "gain")
         at = int(np.argmin(np.abs(gain_freq - F_NOISE)))
         figures[f"gain{gain}_model_db"] = gain_model
         figures[f"gain{gain}_error_db"] = gain_model - float(20 * np.log10(abs(gain_record[at])))

@@ -19,7 +19,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from lusir import model, record  # noqa: E402
-from lusir.blockruns import read_complex  # noqa: E402
+from lusir.blockruns import read_phasors  # noqa: E402
 from lusir.measure import read_wrdata  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
@@ -47,7 +47,7 @@ def plot_gain(folder, ranges, output):
     fig, axis = figure()
     for gain, colour in ((46, "tab:blue"), (60, "tab:red")):
         amp = ranges[gain][0]
-        freq, measured = read_complex(folder / f"gain{gain}.txt", "gain_re", "gain_im")
+        freq, (measured,) = read_phasors(folder / f"gain{gain}.txt", "gain")
         axis.semilogx(freq, 20 * np.log10(np.abs(measured)), color=colour,
                       label=f"{gain} dB range, transistors")
         fitted = model.closed_loop_gain(freq, amp.string, amp.loop)

@@ -17,6 +17,7 @@ SPECTRUM = "dec 10 10 10meg"
 SWEEP = "dec 10 10 1g"
 HARMONIC_SWEEP = "lin 6 100k 600k"
 
+_FAILURES = ("fatal", "singular matrix", "timestep too small", "not available or has zero length")
 _PRINTED = re.compile(r"^(\w+) = ([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)\s*$")
 
 
@@ -52,9 +53,7 @@ def run_deck(corner, name, text):
         raise RuntimeError(f"{name}: ngspice exited with {result.returncode}, see {log}")
     for line in text.splitlines():
         lowered = line.lower()
-        if lowered.startswith("error") or "fatal" in lowered or "singular matrix" in lowered:
-            raise RuntimeError(f"{name}: {line.strip()} (see {log})")
-        if "timestep too small" in lowered or "not available or has zero length" in lowered:
+        if lowered.startswith("error") or any(sign in lowered for sign in _FAILURES):
             raise RuntimeError(f"{name}: {line.strip()} (see {log})")
     return text
 
@@ -109,7 +108,7 @@ AMP_OP_NODES = {
     "out": "v(out)",
     "cap": "v(cap)",
 }
-FIXTURE = ["rs", "rg", "rcapmetal", "rbond", "resr", "cext", "ccouple", "cload"]
+FIXTURE = ["rs", "rg", "rcapmetal", "rbond", "resr", "cext", "ccouple"]
 
 
 # A noise run leaves its integrated plot current, with its density plot just
@@ -160,7 +159,6 @@ def amp_deck(corner):
         "let fix_resr = @resr[resistance]",
         "let fix_cext = @cext[capacitance]",
         "let fix_ccouple = @ccouple[capacitance]",
-        "let fix_cload = @cload[capacitance]",
         "print " + " ".join(f"fix_{name}" for name in FIXTURE),
     ])
     return (
@@ -454,12 +452,14 @@ def stage2_deck(corner, op, load):
 
 # Records
 
-def read_complex(path, real, imaginary):
+def read_phasors(path, *names):
+    """Frequency and the complex columns NAME_re + j NAME_im of one record, in order."""
     freq, data = read_wrdata(path, scale="frequency")
-    missing = [name for name in (real, imaginary) if name not in data]
+    columns = [f"{name}_{part}" for name in names for part in ("re", "im")]
+    missing = [column for column in columns if column not in data]
     if missing:
         raise ValueError(f"{path}: no column {', '.join(missing)}")
-    return freq, data[real] + 1j * data[imaginary]
+    return freq, [data[f"{name}_re"] + 1j * data[f"{name}_im"] for name in names]
 
 
 _SUBENTRY = re.compile(r"(\.(1overf|id|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rg|rs)|_1overf|_thermal)$")

@@ -170,6 +170,7 @@ def fit_loop(freq, t_measured):
     plateau = float(np.max(magnitude[f_fit > 10 * low_pole]))
     dominant = f_fit[np.argmax((f_fit > 10 * low_pole) & (magnitude < plateau / math.sqrt(2)))]
     crossover = f_fit[np.argmax(magnitude < 1)] if np.any(magnitude < 1) else f_fit[-1]
+
     def unpack(x):
         return Loop(*np.exp(x))
 
@@ -195,8 +196,7 @@ def fit_loop(freq, t_measured):
             best = result
     if best is None:
         raise ValueError("loop fit did not converge")
-    result = best
-    loop = unpack(result.x)
+    loop = unpack(best.x)
     error = np.log(loop_gain(f_fit, loop) / t_fit)
     return loop, float(np.max(np.abs(error.real)) * 20 / math.log(10)), float(
         np.max(np.abs(error.imag)) * 180 / math.pi
@@ -217,9 +217,9 @@ def bandwidth(string, loop, f_reference=100e3, f_max=1e9):
     below = np.nonzero(gain < reference / math.sqrt(2))[0]
     if below.size == 0:
         raise ValueError("closed-loop gain does not fall by 3 dB below 1 GHz")
-    last = below[0]
+    first = below[0]
     return brentq(lambda f: abs(closed_loop_gain(f, string, loop)) - reference / math.sqrt(2),
-                  grid[last - 1], grid[last])
+                  grid[first - 1], grid[first])
 
 
 # Noise at the input
