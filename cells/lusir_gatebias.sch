@@ -4,19 +4,22 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -460 -40 0 0 {name=p1 lab=IN sim_pinnumber=1}
-C {devices/iopin.sym} -460 0 0 0 {name=p2 lab=VDD sim_pinnumber=2}
-C {devices/iopin.sym} -460 40 0 0 {name=p3 lab=VSS sim_pinnumber=3}
-C {devices/ipin.sym} -340 80 0 0 {name=p4 lab=PS sim_pinnumber=4}
-C {devices/ipin.sym} -340 120 0 0 {name=p5 lab=PSC sim_pinnumber=5}
-C {devices/ipin.sym} -340 160 0 0 {name=p6 lab=PG sim_pinnumber=6}
-C {devices/ipin.sym} -340 200 0 0 {name=p7 lab=N2 sim_pinnumber=7}
-C {devices/ipin.sym} -340 240 0 0 {name=p8 lab=ENB sim_pinnumber=8}
-C {devices/opin.sym} -460 280 0 0 {name=p9 lab=FVO sim_pinnumber=9}
-C {devices/ipin.sym} -340 320 0 0 {name=p10 lab=FVI sim_pinnumber=10}
-C {devices/opin.sym} -340 360 0 0 {name=p11 lab=VREF sim_pinnumber=11}
-C {devices/opin.sym} -460 400 0 0 {name=p12 lab=SGO sim_pinnumber=12}
-C {devices/ipin.sym} -340 440 0 0 {name=p13 lab=SGI sim_pinnumber=13}
+C {devices/iopin.sym} -300 -1100 0 0 {name=p1 lab=IN sim_pinnumber=1}
+C {devices/iopin.sym} -300 -1060 0 0 {name=p2 lab=VDD sim_pinnumber=2}
+C {devices/iopin.sym} -300 -1020 0 0 {name=p3 lab=VSS sim_pinnumber=3}
+C {devices/ipin.sym} -300 -980 0 0 {name=p4 lab=PS sim_pinnumber=4}
+C {devices/ipin.sym} -300 -940 0 0 {name=p5 lab=PSC sim_pinnumber=5}
+C {devices/ipin.sym} -300 -900 0 0 {name=p6 lab=PG sim_pinnumber=6}
+C {devices/ipin.sym} -300 -860 0 0 {name=p7 lab=N2 sim_pinnumber=7}
+C {devices/ipin.sym} -300 -820 0 0 {name=p8 lab=ENB sim_pinnumber=8}
+C {devices/ipin.sym} -300 -780 0 0 {name=p9 lab=END sim_pinnumber=9}
+C {devices/ipin.sym} -300 -740 0 0 {name=p10 lab=SET sim_pinnumber=10}
+C {devices/ipin.sym} -300 -700 0 0 {name=p11 lab=HB sim_pinnumber=11}
+C {devices/opin.sym} -300 -660 0 0 {name=p12 lab=FVO sim_pinnumber=12}
+C {devices/ipin.sym} -300 -620 0 0 {name=p13 lab=FVI sim_pinnumber=13}
+C {devices/opin.sym} -300 -580 0 0 {name=p14 lab=VREF sim_pinnumber=14}
+C {devices/opin.sym} -300 -540 0 0 {name=p15 lab=SGO sim_pinnumber=15}
+C {devices/ipin.sym} -300 -500 0 0 {name=p16 lab=SGI sim_pinnumber=16}
 T {mid-rail reference} 60 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 0 0 0 {name=st W=20 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 30 0 1 {name=l_st_D lab=RT}
@@ -27,10 +30,10 @@ T {switched off with
 the bias lines} 220 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 120 200 2 0 {name=rt W=1 L=300 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 120 170 0 1 {name=l_rt_M lab=RT}
-C {devices/lab_pin.sym} 120 230 0 1 {name=l_rt_P lab=VREF}
+C {devices/lab_pin.sym} 120 230 0 1 {name=l_rt_P lab=VREFD}
 C {devices/lab_pin.sym} 140 200 0 1 {name=l_rt_B lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 120 360 2 0 {name=rb W=1 L=300 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 120 330 0 1 {name=l_rb_M lab=VREF}
+C {devices/lab_pin.sym} 120 330 0 1 {name=l_rb_M lab=VREFD}
 C {devices/lab_pin.sym} 120 390 0 1 {name=l_rb_P lab=RBT}
 C {devices/lab_pin.sym} 140 360 0 1 {name=l_rb_B lab=VSS}
 T {mid-rail divider} 220 260 0 0 0.2 0.2 {}
@@ -142,7 +145,7 @@ T {hold E and F low
 when disabled} 2480 80 0 0 0.2 0.2 {}
 T {gate feed} 2320 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2380 400 2 0 {name=rg W=1 L=126 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2380 370 0 1 {name=l_rg_M lab=GB}
+C {devices/lab_pin.sym} 2380 370 0 1 {name=l_rg_M lab=GBS}
 C {devices/lab_pin.sym} 2380 430 0 1 {name=l_rg_P lab=IN}
 C {devices/lab_pin.sym} 2400 400 0 1 {name=l_rg_B lab=VSS}
 T {R_B, about 40 kohm, so the follower can source
@@ -170,3 +173,33 @@ follower-shunt crossover well below GB's pole} 3020 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2920 600 0 0 {name=cf model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2920 570 0 1 {name=l_cf_c0 lab=F}
 C {devices/lab_pin.sym} 2920 630 0 1 {name=l_cf_c1 lab=VSS}
+T {VREF filter, corner near 2 kHz, bypassed at start-up like the bias lines; the R_B switch closes at SET, so GB has settled before it reaches IN} 100 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 120 800 2 1 {name=fv W=0.35 L=2000 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 120 770 0 1 {name=l3 lab=VREFD}
+C {devices/lab_pin.sym} 120 830 0 1 {name=l4 lab=VREF}
+C {devices/lab_pin.sym} 100 800 0 0 {name=l5 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 340 800 0 0 {name=cv W=60 L=10 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 360 770 0 1 {name=l6 lab=VSS}
+C {devices/lab_pin.sym} 320 800 0 0 {name=l7 lab=VREF}
+C {devices/lab_pin.sym} 360 830 0 1 {name=l8 lab=VSS}
+C {devices/lab_pin.sym} 360 800 0 1 {name=l9 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 560 800 0 0 {name=bv2 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 580 770 0 1 {name=l10 lab=VB}
+C {devices/lab_pin.sym} 540 800 0 0 {name=l11 lab=END}
+C {devices/lab_pin.sym} 580 830 0 1 {name=l12 lab=VREFD}
+C {devices/lab_pin.sym} 580 800 0 1 {name=l13 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 780 800 0 0 {name=bv W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 800 770 0 1 {name=l14 lab=VREF}
+C {devices/lab_pin.sym} 760 800 0 0 {name=l15 lab=HB}
+C {devices/lab_pin.sym} 800 830 0 1 {name=l16 lab=VB}
+C {devices/lab_pin.sym} 800 800 0 1 {name=l17 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 800 0 0 {name=sbn W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 770 0 1 {name=l18 lab=GBS}
+C {devices/lab_pin.sym} 980 800 0 0 {name=l19 lab=SET}
+C {devices/lab_pin.sym} 1020 830 0 1 {name=l20 lab=GB}
+C {devices/lab_pin.sym} 1020 800 0 1 {name=l21 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1220 800 0 0 {name=sbp W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1240 830 0 1 {name=l22 lab=GBS}
+C {devices/lab_pin.sym} 1200 800 0 0 {name=l23 lab=HB}
+C {devices/lab_pin.sym} 1240 770 0 1 {name=l24 lab=GB}
+C {devices/lab_pin.sym} 1240 800 0 1 {name=l25 lab=VDD}

@@ -34,7 +34,7 @@ C {sky130_fd_pr/res_generic_po.sym} 600 -380 2 0 {name=RZ W=2 L=4 mult=1 model=r
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -180 0 0 {name=CC W=27 L=27 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -350 0 1 {name=l1 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 180 -380 0 0 {name=l2 sig_type=std_logic lab=X}
-C {devices/lab_pin.sym} 220 -410 0 1 {name=l3 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 220 -410 0 1 {name=l3 sig_type=std_logic lab=VDR}
 C {devices/lab_pin.sym} 220 -380 0 1 {name=l4 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 220 -210 0 1 {name=l5 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 180 -180 0 0 {name=l6 sig_type=std_logic lab=KG}
@@ -73,3 +73,9 @@ C {devices/lab_pin.sym} 1500 110 0 1 {name=l_MKO_d sig_type=std_logic lab=KG}
 C {devices/lab_pin.sym} 1460 140 0 0 {name=l_MKO_g sig_type=std_logic lab=ENB}
 C {devices/lab_pin.sym} 1500 170 0 1 {name=l_MKO_s sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1500 140 0 1 {name=l_MKO_b sig_type=std_logic lab=VSS}
+T {driver supply switch, about 1.5 ohm; standard Vt at L 0.35, so the driver leaks nanoamps into OUT while EN is low at 105 C} 200 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 220 360 0 0 {name=sd W=10 L=0.35 nf=1 mult=300 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 240 390 0 1 {name=l18 lab=VDR}
+C {devices/lab_pin.sym} 200 360 0 0 {name=l19 lab=ENB}
+C {devices/lab_pin.sym} 240 330 0 1 {name=l20 lab=VDD}
+C {devices/lab_pin.sym} 240 360 0 1 {name=l21 lab=VDD}
