@@ -23,7 +23,7 @@ C {devices/lab_pin.sym} 120 -30 0 1 {name=l_ms_S lab=VDD}
 C {devices/lab_pin.sym} 120 0 0 1 {name=l_ms_B lab=VDD}
 T {96 units of 25 uA; the four mfs units
 return to S through ml, so S carries 100;
-30/3 units so the replicas match to 0.2%} 220 -20 0 0 0.2 0.2 {}
+W 60, L 6 units, large enough that the replicas match to 0.2%} 220 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 200 0 0 {name=msc W=10 L=0.5 nf=1 mult=96 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 230 0 1 {name=l_msc_D lab=SCD}
 C {devices/lab_pin.sym} 80 200 0 0 {name=l_msc_G lab=PCG}
