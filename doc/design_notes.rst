@@ -577,3 +577,84 @@ the input noise below 100 kHz stayed at its 100 kHz density.
 A first run of the sweep read the source's temperature before any analysis.
 ngspice returns -273.15 there, so every share divided by zero. The deck now
 reads it after each ``.noise``.
+
+Bias lines held through EN low and bypassed at start-up
+-------------------------------------------------------
+
+The landed design had an NF of 21 dB at 10 kHz at tt, where the reference
+devices' flicker reached the sink through filters near 1.7 kHz (NS) and 3.8 kHz
+(PT), and OUT took 0.57 to 1.34 ms to recover after EN rose, because every line
+was clamped to its rail while EN was low and the S source came back before
+the NS line. Both are mended in one rework of lusir_bias.
+
+The filter resistors are now much longer (PS 2.4 Mohm, PT 9.6 Mohm, NS
+2.6 Mohm of res_high_po, with the capacitors unchanged), which puts the
+corners between about 50 and 330 Hz. At tt the noise figure is 7.44 dB at
+10 kHz, 3.63 dB at 100 kHz and 3.03 dB at 500 kHz, against 21.2, 4.61 and
+3.12 dB before, and the bias block's generators sum to 0.79 of F - 1 at 10 kHz
+(``.noise`` of the schematic netlists at tt, one point per summary, shares
+summed over the top-level generators of xbias). The NS and PT resistors take
+0.34 and 0.24 of that, and the reference diode 0.07.
+
+Lines that slow cannot be charged through their resistors at start-up, so
+each resistor has a bypass from the reference to the line: two NMOS switches
+in series, one closed by END once the timer node T passes about 0.5 V (40 us
+after EN rises at tt) and one opened by HB once T passes about 0.9 V (85 us).
+A third switch, in parallel with the second, holds the bypass on for about
+3 ms after the first enable following power-up, while CAP charges, because
+the sink's gate charge moves NS by about 1% while S rises. Start-up then
+takes 51 us at tt (``signoff sim`` of the startup bench, schematic).
+
+While EN is low each line keeps its charge. The clamps on PS, PT and NS are
+gone, and a series switch in each filter opens. Every current source of
+stage 1 is switched on its drain instead, so no current ratio changes: an
+NMOS in series with the sink, another between the S source's cascodes and S,
+and the cascode gates PCG, which are switched between VDD and a line PSH held
+on 50 pF. Stage 1 then starts on the same edge of EN from the held lines.
+
+Attempts on the wake-up, each a scratch ngspice run of the schematic netlists
+with EN low for 200 us in the 60 dB range:
+
+1. Bypass from EN rising, stage 1 started at the end of the bypass: NS fell
+   by 96 mV while EN was low and came back 100 mV high once the sink was
+   switched on after the bypass had recharged it, because the sink's gate
+   holds more charge in triode than in saturation. OUT went to the rail.
+2. Stage 1 started at EN, bypass from about 40 us: the lines came back within
+   0.4 mV, CAP moved by 0.04 nC and OUT was within 10 mV after 78 us at tt,
+   but 229 us at ss_cold. Where EN fell, HB closed the line side of each
+   bypass before END opened its reference side, so each line took a share of
+   its clamped reference and came back a few millivolts off.
+3. END is now pulled low and LB high directly by EN: 37 us at tt, 200 us at
+   ss_cold, 61 us at ss_hot, 35 us at ff_cold and 29 us at ff_hot.
+
+With PS held, the S source's lvt cascodes leaked 16.7 uA into S at ff_hot
+with their gates at VDD, and the stage-2 driver 4.7 uA into OUT, 22 uA in
+all, which moved CAP by 0.44 mV in 200 us. The lvt NMOS between the cascodes
+and S has its gate at VSS and its source near 0.8 V while EN is low, and the
+driver has a standard-Vt supply switch at L 0.35: together they leak 7 nA.
+About 0.9 uA still reaches CAP at ff_hot from paths not yet traced, which is
+9 nC over a 10 ms EN low.
+
+Supply rejection
+----------------
+
+VDD to OUT at 100 kHz in the 60 dB range was -2.8 dB at tt. Traced by AC runs
+with parts of the circuit fed from separate supplies, the largest path was
+VREF, half of VDD from a divider, which reaches IN through R_B. With VREF
+ideally filtered in a scratch run the figure was -15.9 dB at tt, and the rest
+came from the fold's current balance. At 100 kHz stage 2 needs X to carry
+about half of VDD's ripple, since its driver's source is VDD and its sink is
+driven from X through C_K, and stage 1 supplies that current at X through M1.
+In the landed design the S source's own ripple current (23 uA per volt, from
+PS tracking VDD only to 0.4 mV per volt) happened to cancel part of it: with
+PS and PT ideally bypassed to VDD the figure became -12.4 dB.
+
+Attempt 1 filters VREF (2 Mohm and 60 um2 of NMOS capacitor per finger,
+bypassed at start-up) and keeps every PMOS line's capacitor on VDD. The held
+lines now track VDD closely, so the cancellation is gone: -3.0 dB at tt,
++10.4 dB at ss_cold and +4.5 dB at ff_hot (scratch AC runs of the schematic
+netlists). The row psrr_supply60 is not met. The path to attack next is stage
+2's: X must follow VDD by the ratio of the driver's and the sink's
+transconductances, and any network that does so passively (a capacitor from X
+to VSS of about 10 pF gave -22 dB at tt in a scratch run, but +9 dB at 1 MHz)
+tunes a cancellation that moves with the corners.
