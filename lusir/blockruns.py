@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lusir.measure import read_wrdata
+from lusir.measure import noise_generators, read_raw_point, read_wrdata
 
 RANGES = {46: 0, 60: 1}
 F_SIGNAL = 100e3
@@ -462,46 +462,18 @@ def read_phasors(path, *names):
     return freq, [data[f"{name}_re"] + 1j * data[f"{name}_im"] for name in names]
 
 
-_SUBENTRY = re.compile(r"(\.(1overf|id|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rg|rs)|_1overf|_thermal)$")
 _BLOCK = re.compile(r"^onoise[._](?:m\.|r\.)?xdut\.xamp\.(x\w+)\.")
 
 
 def read_breakdown(path):
     """Output noise power of each block at the first point of an ASCII noise raw file."""
-    path = Path(path)
     try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise ValueError(f"{path}: cannot read the breakdown ({error.strerror})") from None
-    try:
-        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
-        start = lines.index("Variables:") + 1
-        values_at = lines.index("Values:") + 1
-    except (StopIteration, ValueError):
-        raise ValueError(f"{path}: not an ASCII raw file with variables and values") from None
-
-    names = []
-    for line in lines[start:start + count]:
-        fields = line.split()
-        if len(fields) < 2:
-            raise ValueError(f"{path}: variable line {line!r} is not 'index name type'")
-        names.append(fields[1])
-
-    values = []
-    for line in lines[values_at:values_at + count]:
-        fields = line.split()
-        if not fields:
-            raise ValueError(f"{path}: value list ends early")
-        values.append(float(fields[-1]))
-    if len(values) != count:
-        raise ValueError(f"{path}: {len(values)} values for {count} variables")
+        generators = noise_generators(read_raw_point(path))
+    except ValueError as error:
+        raise ValueError(f"cannot read the breakdown: {error}") from None
 
     blocks = {}
-    for name, value in zip(names, values):
-        if not name.startswith("onoise") or name in ("onoise_spectrum", "onoise_total"):
-            continue
-        if _SUBENTRY.search(name):
-            continue
+    for name, value in generators.items():
         match = _BLOCK.match(name)
         block = match.group(1)[1:] if match else ("source" if name == "onoise_rsource" else "fixture")
         blocks[block] = blocks.get(block, 0.0) + value**2

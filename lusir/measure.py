@@ -8,6 +8,7 @@ import numpy as np
 from scipy.interpolate import CubicSpline
 
 MIN_ROWS = 4
+BOLTZMANN = 1.380649e-23
 SAMPLES_PER_PERIOD = 64
 MIN_STEPS_PER_PERIOD = 4
 
@@ -208,6 +209,89 @@ def integrated_noise(freq, density, f_lo, f_hi):
         ([np.interp(f_lo, freq, power)], power[inside], [np.interp(f_hi, freq, power)])
     )
     return math.sqrt(float(np.trapezoid(values, grid)))
+
+
+# Noise generators
+
+# Parts that ngspice splits a generator into, each listed after its total
+_GENERATOR_PARTS = re.compile(
+    r"(\.(1overf|id|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rg|rs)|_1overf|_thermal)$"
+)
+
+
+def read_raw_point(path):
+    """Names and values of the first point of a real ASCII raw file from ngspice's write."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise ValueError(f"{path}: cannot read the raw file ({error.strerror})") from None
+
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError):
+        raise ValueError(f"{path}: not an ASCII raw file with variables and values") from None
+    if "Flags: real" not in lines:
+        raise ValueError(f"{path}: values are not real")
+    if count < 1 or values_at < start + count:
+        raise ValueError(f"{path}: variable list is shorter than its count of {count}")
+
+    names = []
+    for line in lines[start:start + count]:
+        fields = line.split()
+        if len(fields) < 3 or fields[0] != str(len(names)):
+            raise ValueError(f"{path}: variable line {line!r} is not 'index name type'")
+        names.append(fields[1])
+    if len(set(names)) != count:
+        raise ValueError(f"{path}: a variable name repeats")
+
+    rows = lines[values_at:values_at + count]
+    if len(rows) != count:
+        raise ValueError(f"{path}: {len(rows)} values for {count} variables")
+    values = []
+    for index, line in enumerate(rows):
+        fields = line.split()
+        expected = 2 if index == 0 else 1
+        if len(fields) != expected or (index == 0 and fields[0] != "0"):
+            raise ValueError(f"{path}: value line {values_at + index + 1} is {line!r}")
+        if not _NUMBER.fullmatch(fields[-1]) or not math.isfinite(float(fields[-1])):
+            raise ValueError(f"{path}: value line {values_at + index + 1}: {fields[-1]!r} is not a number")
+        values.append(float(fields[-1]))
+    return dict(zip(names, values))
+
+
+def noise_generators(values):
+    """Output noise density of each generator in a .noise point, each counted once.
+
+    ngspice lists a device's total and then its parts (channel, flicker, ...);
+    a name is taken as a part only when its total is listed too.
+    """
+    generators = {}
+    for name, value in values.items():
+        if not name.startswith(("onoise.", "onoise_")) or name in ("onoise_spectrum", "onoise_total"):
+            continue
+        part = _GENERATOR_PARTS.search(name)
+        if part and name[:part.start()] in values:
+            continue
+        generators[name] = value
+    return generators
+
+
+def input_share(values, generators, source_resistance, kelvin=290.0):
+    """Sum of the named generators' input-referred noise power over 4kTRs."""
+    missing = [name for name in ("inoise_spectrum", "onoise_spectrum", *generators) if name not in values]
+    if missing:
+        raise ValueError(f"no value for {', '.join(missing)}")
+    if not (values["inoise_spectrum"] > 0 and values["onoise_spectrum"] > 0):
+        raise ValueError("input and output noise must be positive")
+    if not source_resistance > 0:
+        raise ValueError(f"source resistance must be positive, got {source_resistance!r}")
+
+    gain = values["onoise_spectrum"] / values["inoise_spectrum"]
+    reference = 4 * BOLTZMANN * kelvin * source_resistance
+    return math.fsum((values[name] / gain) ** 2 for name in generators) / reference
 
 
 # Corners

@@ -1,0 +1,17 @@
+* 50 ohm source into 1 kohm in xbias and 2 kohm in xload at 10 kHz, written to bias_noise.raw by this deck
+* run from this folder: ngspice -b bias_noise.cir
+vsrc src 0 dc 0 ac 1
+rsource src in 50
+xbias in shunt r=1k
+xload in shunt r=2k
+.subckt shunt a r=1k
+rs a 0 {r}
+.ends
+.control
+set num_threads=1
+set filetype=ascii
+noise v(in) vsrc lin 1 10k 10k 1
+let source_resistance = @rsource[resistance]
+write bias_noise.raw
+.endc
+.end
