@@ -298,8 +298,8 @@ BIAS_BLOCKS = (
     "ibias 0 IBIAS 10u\n"
     "rbiaspar IBIAS 0 10meg\n"
     "ren VDD EN 1k\n"
-    "xbias IBIAS EN VDD 0 PS PSC PT NS N2 PG ENB VREF lusir_bias\n"
-    "xgatebias IN VDD 0 PS PSC PG N2 ENB FV FV VREF SG SG lusir_gatebias\n"
+    "xbias IBIAS EN VDD 0 PS PSC PCG PT NS N2 PG ENB ENI END SET HB VREF lusir_bias\n"
+    "xgatebias IN VDD 0 PS PSC PG N2 ENB END SET HB FV FV VREF SG SG lusir_gatebias\n"
     "* wire loads as in lusir_amp\n"
     "cwps PS 0 80f\n"
     "cwpc PSC 0 80f\n"
@@ -335,7 +335,7 @@ def lines_deck(corner, op):
         _head(corner, "LUSIR model: bias lines with stage 1")
         + "vdd VDD 0 {vdd}\n"
         + BIAS_BLOCKS
-        + "xstage1 S D1 X VDD 0 PS PSC PT NS EN lusir_stage1\n"
+        + "xstage1 S D1 X VDD 0 PS PCG PT NS ENI ENB lusir_stage1\n"
         + "cwx X 0 60f\n"
         + f"vs S SP 0\nvsp SP 0 dc {point['s']:.9g}\n"
         + f"vd D1 DP 0\nvdp DP 0 dc {point['d1']:.9g}\n"
@@ -370,7 +370,7 @@ def fold_deck(corner, op, drain_current, g_ds):
         _head(corner, "LUSIR model: stage 1 seen from X")
         + "vdd VDD 0 {vdd}\n"
         + BIAS_BLOCKS
-        + "xstage1 S D1 X VDD 0 PS PSC PT NS EN lusir_stage1\n"
+        + "xstage1 S D1 X VDD 0 PS PCG PT NS ENI ENB lusir_stage1\n"
         + f"vsp S 0 dc {point['s']:.9g}\n"
         + f"vip IN 0 dc {point['in']:.9g}\n"
         + f"vx X 0 dc {point['x']:.9g} ac 1\n"
