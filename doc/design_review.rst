@@ -294,3 +294,56 @@ and the changed plan, and worked by hand arithmetic and single-device runs.
        VREF there. A pair twice as wide gained 23 mV of V_DS and cost
        4 degrees.
      - fvf bench at ss_cold
+
+Reading of the held-line bias plan
+----------------------------------
+
+The changed plan of the bias lines (held lines, bypassed filters, stage 1
+switched from the held lines, VREF filtered) was read by a reviewer who saw
+only the specification and the plan, with single-device runs. Its findings,
+with what covers each so far:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 46 10 24 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 36
+     - PMOS isolation switches on PS and PT and an NMOS one on NS cannot both
+       conduct at ss_cold and hold at ff_hot (a 1 um standard PMOS lets PS
+       drift 0.175 V over 10 ms at ff_hot; a low-Vt one wide enough to settle
+       leaks 6 uA).
+     - serious
+     - Low-Vt NMOS switches on PS, PT and PSH, each with its gate at VSS and
+       both ends above it while off; NSR is no longer clamped, so the NS
+       switches see a negative V_GS too.
+     - scratch wake runs at five corners (design notes); open until the
+       recovery bench is a sign-off bench
+   * - 37
+     - The 9.6 Mohm PT resistor's poly-to-substrate capacitance couples VDD
+       into PT: about -21.6 dB at OUT at tt from this path alone.
+     - moderate
+     - Draw the PS and PT resistors over an n-well tied to VDD.
+     - open (layout)
+   * - 38
+     - The S source's g_m explains only 5.8 of the 23 uA/V of supply ripple
+       traced at 100 kHz, so another unfiltered path remains.
+     - moderate
+     - Trace it with PS driven ideally (PSC, NCL leg).
+     - open
+   * - 39
+     - The 500 um sink switch measures 2.3 to 4.2 ohm, a 7 to 12 mV drop from
+       the sink's margin, and moves I_sink by about 3 uA at ss_hot.
+     - minor
+     - Size it at ss_hot or give the sink reference a matching switch.
+     - open
+   * - 40
+     - A hold budget of 0.5 pA per 100 pF cannot be met by any switch and is
+       tighter than the rows need.
+     - minor
+     - Budget the hold from the 0.5 nC row, about 0.25 nA per line over 10 ms.
+     - open
