@@ -32,9 +32,9 @@ C {devices/lab_pin.sym} 120 200 0 1 {name=l_msc_B lab=VDD}
 T {cascode, one per unit} 220 180 0 0 0.2 0.2 {}
 T {cascode gate level shift} 520 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 0 0 0 {name=mfs W=60 L=6 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 580 30 0 1 {name=l_mfs_D lab=NCF}
+C {devices/lab_pin.sym} 580 30 0 1 {name=l_mfs_D lab=NCL}
 C {devices/lab_pin.sym} 540 0 0 0 {name=l_mfs_G lab=PS}
-C {devices/lab_pin.sym} 580 -30 0 1 {name=l_mfs_S lab=VDD}
+C {devices/lab_pin.sym} 580 -30 0 1 {name=l_mfs_S lab=VDF}
 C {devices/lab_pin.sym} 580 0 0 1 {name=l_mfs_B lab=VDD}
 T {four S-source units, 100 uA, so that
 ml's noise stays off NCL} 680 -20 0 0 0.2 0.2 {}
@@ -94,7 +94,7 @@ C {devices/lab_pin.sym} 1500 -30 0 1 {name=l_mx_S lab=VDD}
 C {devices/lab_pin.sym} 1500 0 0 1 {name=l_mx_B lab=VDD}
 T {holds the driver off
 when disabled} 1600 -20 0 0 0.2 0.2 {}
-T {enable switches on the drains, so no current ratio changes; ss is lvt with its gate at VSS and its source near S while off, so the hot S source cannot leak into CAP} 100 660 0 0 0.2 0.2 {}
+T {enable switches on the drains where a current ratio must hold (sf feeds NCL from its source, sized for 2 mV); ss is lvt with its gate at VSS and its source near S while off, so the hot S source cannot leak into CAP} 100 660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 120 760 0 0 {name=ss W=10 L=0.15 nf=1 mult=150 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 140 730 0 1 {name=l1 lab=SCD}
 C {devices/lab_pin.sym} 100 760 0 0 {name=l2 lab=ENI}
@@ -105,8 +105,8 @@ C {devices/lab_pin.sym} 360 730 0 1 {name=l5 lab=D1}
 C {devices/lab_pin.sym} 320 760 0 0 {name=l6 lab=ENI}
 C {devices/lab_pin.sym} 360 790 0 1 {name=l7 lab=KD}
 C {devices/lab_pin.sym} 360 760 0 1 {name=l8 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 560 760 0 0 {name=sf W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 580 790 0 1 {name=l9 lab=NCL}
-C {devices/lab_pin.sym} 540 760 0 0 {name=l10 lab=ENB}
-C {devices/lab_pin.sym} 580 730 0 1 {name=l11 lab=NCF}
-C {devices/lab_pin.sym} 580 760 0 1 {name=l12 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 560 760 0 0 {name=sf W=10 L=0.15 nf=1 mult=25 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 580 790 0 1 {name=l13 lab=VDF}
+C {devices/lab_pin.sym} 540 760 0 0 {name=l14 lab=ENB}
+C {devices/lab_pin.sym} 580 730 0 1 {name=l15 lab=VDD}
+C {devices/lab_pin.sym} 580 760 0 1 {name=l16 lab=VDD}
