@@ -38,17 +38,23 @@ FIGURES = {
         ("en_high_na", "current into EN, EN high"),
         ("en_low_na", "current into EN, EN low"),
     ],
-    "ds_psrr": [
-        ("psrr46_db", "PSRR at 100 kHz, 46 dB range"),
-        ("psrr60_db", "PSRR at 100 kHz, 60 dB range"),
+    "psrr": [
         ("supply46_db", "VDD to OUT gain at 100 kHz, 46 dB range"),
         ("supply60_db", "VDD to OUT gain at 100 kHz, 60 dB range"),
+        ("supply46_10k_db", "VDD to OUT gain at 10 kHz, 46 dB range"),
+        ("supply60_10k_db", "VDD to OUT gain at 10 kHz, 60 dB range"),
+        ("psrr46_db", "PSRR at 100 kHz, 46 dB range"),
+        ("psrr60_db", "PSRR at 100 kHz, 60 dB range"),
     ],
-    "ds_recovery": [
-        ("recovery46_us", "EN recovery to 10 mV, 46 dB range"),
-        ("recovery60_us", "EN recovery to 10 mV, 60 dB range"),
-        ("excursion46_mv", "peak OUT excursion after EN rises, 46 dB range"),
-        ("excursion60_mv", "peak OUT excursion after EN rises, 60 dB range"),
+    "ds_wakeup": [
+        (f"recovery{gain}_{low}_us", f"EN recovery to 10 mV after {words} low, {gain} dB range")
+        for low, words in (("20u", "20 us"), ("200u", "200 us"), ("1m", "1 ms"), ("10m", "10 ms"))
+        for gain in (46, 60)
+    ],
+    "ds_overload": [
+        (f"overload{gain}_{shape}_us", f"overload recovery to 10 mV after {words}, {gain} dB range")
+        for shape, words in (("pair", "+20 mV then -20 mV"), ("positive", "+20 mV"), ("negative", "-20 mV"))
+        for gain in (46, 60)
     ],
     "ds_powerup": [
         ("within10mv46_ms", "power-up, OUT within 10 mV, 46 dB range"),
@@ -65,11 +71,13 @@ SPREAD_FIGURES = [
 # bench, corners, schematic, samples
 # The power-up record is 400 ms long and takes about 6 minutes a corner with
 # the extracted core, so the corners run on the schematic and tt runs both.
+# psrr is a sign-off bench, run here for the figures that no row holds.
 RUNS = [
     ("ds_dc", CORNERS, False, 0),
     ("ds_dc", ["tt"], False, SAMPLES),
-    ("ds_psrr", CORNERS, False, 0),
-    ("ds_recovery", CORNERS, False, 0),
+    ("psrr", CORNERS, False, 0),
+    ("ds_wakeup", CORNERS, False, 0),
+    ("ds_overload", CORNERS, False, 0),
     ("ds_powerup", ["tt"], False, 0),
     ("ds_powerup", CORNERS, True, 0),
 ]
@@ -84,11 +92,14 @@ def unit_of(figure):
 
 
 def read_printed(log):
+    """Figures printed by a run's deck, and by its post script where the bench has one."""
     values = {}
-    for line in log.read_text(errors="replace").splitlines():
-        match = PRINTED.match(line.strip())
-        if match:
-            values[match.group(1).lower()] = float(match.group(2))
+    post = log.with_name("post.log")
+    for path in (log, post) if post.exists() else (log,):
+        for line in path.read_text(errors="replace").splitlines():
+            match = PRINTED.match(line.strip())
+            if match:
+                values[match.group(1).lower()] = float(match.group(2))
     return values
 
 
@@ -225,16 +236,20 @@ def write_rst(rows, commit):
         "Notes",
         "-----",
         "",
-        "Recovery is timed from EN's rising edge at half the supply to OUT's last",
-        "exit from 10 mV of its operating point, after 200 us with EN low and CAP",
-        "charged. The excursion is OUT's largest departure from that point after",
-        "EN rises, with its sign. Power-up is timed from the end of a 10 us supply",
+        "EN recovery is timed from EN's rising edge at half the supply to OUT's",
+        "last exit from 10 mV of its operating point, with CAP charged, and",
+        "overload recovery from the end of the last input edge to OUT's last exit",
+        "from 10 mV of its level before the overload. Where OUT is still outside",
+        "at the record's end (2 ms after EN rises, 1.5 ms after the overload), the",
+        "figure is that record length and the recovery takes longer. Power-up is",
+        "timed from the end of a 10 us supply",
         "ramp from 0 V, with CAP and the 1 uF coupling capacitor starting at 0 V, to",
         "OUT's last exit from 10 mV (or 100 mV) of the operating point at full",
         "supply. It follows IN, which charges through R_B and the coupling",
         "capacitor, so it depends on the coupling capacitor that the board uses.",
-        "PSRR is the gain from IN to OUT over the gain from VDD to OUT at 100 kHz,",
-        "with EN tied to VDD.",
+        "PSRR is the gain from IN to OUT over the gain from VDD to OUT, with EN",
+        "tied to VDD. The psrr bench is a sign-off bench, whose row holds the",
+        "60 dB range at 100 kHz.",
     ]
     en_currents = [abs(value) for _, figure, _, value, _, _ in rows if figure.startswith("en_")]
     if en_currents and max(en_currents) < 1e-3:

@@ -174,6 +174,51 @@ def fundamental_amplitude(time, value, f0, t_start, cycles):
     return 2 * float(np.abs(spectrum[cycles]))
 
 
+# Edges and settling
+
+def crossing(time, value, level, rising, start=-math.inf):
+    """First time at or after `start` that value crosses level upward (rising) or downward."""
+    time, value = _record(time, value)
+    offset = value - level
+    before, after = offset[:-1], offset[1:]
+    if rising:
+        found = (before < 0) & (after >= 0)
+    else:
+        found = (before > 0) & (after <= 0)
+    index = np.nonzero(found)[0]
+    share = before[index] / (before[index] - after[index])
+    times = time[index] + share * (time[index + 1] - time[index])
+    times = times[times >= start]
+    if times.size == 0:
+        sense = "rising" if rising else "falling"
+        raise ValueError(f"no {sense} crossing of {level:.6g} after {start:.6g} s")
+    return float(times[0])
+
+
+def settling_time(time, value, final, band, start):
+    """Time from `start` until value stays within `band` of `final`.
+
+    Returns 0 when it never leaves the band after `start`, and None when it is
+    still outside at the record's end.
+    """
+    time, value = _record(time, value)
+    if not band > 0:
+        raise ValueError(f"band must be positive, got {band!r}")
+    if not time[0] <= start < time[-1]:
+        raise ValueError(f"start {start:.6g} s is outside the record, {time[0]:.6g} to {time[-1]:.6g} s")
+
+    excess = np.abs(value - final) - band
+    first = int(np.searchsorted(time, start, side="left"))
+    if excess[-1] > 0:
+        return None
+    outside = np.nonzero(excess[first:] > 0)[0]
+    if outside.size == 0:
+        return 0.0
+    index = first + int(outside[-1])
+    share = excess[index] / (excess[index] - excess[index + 1])
+    return float(time[index] + share * (time[index + 1] - time[index]) - start)
+
+
 # Noise
 
 def integrated_noise(freq, density, f_lo, f_hi):

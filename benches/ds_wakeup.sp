@@ -1,0 +1,45 @@
+LUSIR datasheet: wake-up after EN is low for 20 us to 10 ms with CAP charged, both ranges
+.param range=0
+.include $ROOT/benches/fixture.spice
+.include $ROOT/cells/lusir_amp.spice
+.include $ROOT/cells/lusir.spice
+
+* EN falls at 10 us and rises after the low time, with 100 ns edges
+vdd VDD 0 {vdd}
+ven ENS 0 pwl(0 {vdd} 10u {vdd} 10.1u 0 210u 0 210.1u {vdd})
+vsrc SRC 0 dc 0
+xdut VDD 0 IN OUT CAP IBIAS EN RANGE lusir
+
+* The recovery bench with more low times and 2 ms after EN rises, which
+* covers the slowest wake-up of the circuit that it was written for. Its
+* records are read by benches/recovery_post.py with the same lists.
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+save v(out) v(cap) v(en) v(vdd)
+let supply = @vdd[dc]
+
+foreach low 20u 200u 1m 10m
+  let fall_end = 10.1e-6
+  let rise_start = 10e-6 + $low
+  let rise_end = 10.1e-6 + $low
+  alter @ven[pwl] = [ 0 $&supply 10u $&supply $&fall_end 0 $&rise_start 0 $&rise_end $&supply ]
+
+  foreach range 0 1
+    if $range = 0
+      set gain = 46
+    else
+      set gain = 60
+    end
+    let range_volts = $range*supply
+    alter vrange dc = $&range_volts
+
+    let stop = rise_end + 2000e-6
+    tran 0.1u $&stop 0 5u
+    wrdata recovery{$gain}_{$low}.txt v(out) v(cap) v(en) v(vdd)
+  end
+end
+.endc
+.end
