@@ -72,6 +72,7 @@ SPREAD_FIGURES = [
 # The power-up record is 400 ms long and takes about 6 minutes a corner with
 # the extracted core, so the corners run on the schematic and tt runs both.
 # psrr is a sign-off bench, run here for the figures that no row holds.
+SIGNOFF_BENCHES = {"psrr"}
 RUNS = [
     ("ds_dc", CORNERS, False, 0),
     ("ds_dc", ["tt"], False, SAMPLES),
@@ -116,9 +117,15 @@ def simulate(bench, corner, schematic, samples):
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     seconds = time.monotonic() - started
     print(f"datasheet-runs: {' '.join(command)}: {seconds:.0f} s", file=sys.stderr)
-    if result.returncode != 0:
+    # A sign-off bench exits 1 when one of its rows is missed, which still
+    # leaves its figures; a run that failed leaves none, and is caught below.
+    missed_row = bench in SIGNOFF_BENCHES and result.returncode == 1
+    if result.returncode != 0 and not missed_row:
         sys.stderr.write(result.stdout + result.stderr)
         raise SystemExit(f"datasheet-runs: {bench} at {corner} exited {result.returncode}")
+    if missed_row:
+        print(f"datasheet-runs: {bench} at {corner} misses a row of signoff/lusir.toml, "
+              "its figures are read all the same", file=sys.stderr)
 
     logs = sorted((out / "spec" / bench).glob("*/run.log"))
     if len(logs) != max(samples, 1):
@@ -242,11 +249,11 @@ def write_rst(rows, commit):
         "from 10 mV of its level before the overload. Where OUT is still outside",
         "at the record's end (2 ms after EN rises, 1.5 ms after the overload), the",
         "figure is that record length and the recovery takes longer. Power-up is",
-        "timed from the end of a 10 us supply",
-        "ramp from 0 V, with CAP and the 1 uF coupling capacitor starting at 0 V, to",
-        "OUT's last exit from 10 mV (or 100 mV) of the operating point at full",
-        "supply. It follows IN, which charges through R_B and the coupling",
-        "capacitor, so it depends on the coupling capacitor that the board uses.",
+        "timed from the end of a 10 us supply ramp from 0 V, with CAP and the",
+        "1 uF coupling capacitor starting at 0 V, to OUT's last exit from 10 mV",
+        "(or 100 mV) of the operating point at full supply. It follows IN, which",
+        "charges through R_B and the coupling capacitor, so it depends on the",
+        "coupling capacitor that the board uses.",
         "PSRR is the gain from IN to OUT over the gain from VDD to OUT, with EN",
         "tied to VDD. The psrr bench is a sign-off bench, whose row holds the",
         "60 dB range at 100 kHz.",

@@ -53,6 +53,13 @@ load                        5 pF at OUT
 signal band                 10 kHz to 500 kHz
 ==========================  =====================================================
 
+The SkyWater device documentation states the 1.8 V devices' models for V_DS
+and V_GS from 0 to 1.95 V. The supply range reaches 1.98 V, so at ff_cold and
+at the fast, hot, high-supply crossing every device that sees the whole
+supply (the enable and range inverters, for example) sits 30 mV beyond that
+range, and the figures there come from models used 30 mV outside their
+stated range. The supply range stays as specified.
+
 Figures
 -------
 
@@ -66,8 +73,15 @@ blocks from their schematics with estimated wire loads. Mismatch runs 30
 fixed-seed samples at tt. Model figures come from the model bench of the same
 run (see the model below). The datasheet runs (D) are ``make datasheet-runs``
 on commit 66a3f1f, recorded in ``doc/datasheet_runs.rst``, and the sweep (R)
-is ``make rs-sweep`` on commit 2863ce7, recorded in ``doc/rs_sweep.csv``. Both
-commits carry the same circuit as 26239ca. Every noise figure comes from
+is ``make rs-sweep`` on commit 2863ce7, recorded in ``doc/rs_sweep.csv``. The
+bench runs (B) are single runs of one bench at one corner, ``signoff sim
+signoff/lusir.toml BENCH --corner CORNER`` for the noise bench on commits
+613e686 (tt, ss_hot, ff_hot) and e108aa8 (ss_cold, ff_cold) and for the
+recovery and psrr benches on commit e108aa8, and ``signoff
+sim benches/datasheet.toml BENCH --corner tt`` for the ds_wakeup and
+ds_overload benches on commit e108aa8. Every one of these commits carries the
+same circuit as 26239ca. The rows marked B will be refreshed by the next
+sign-off run and ``make datasheet-runs``. Every noise figure comes from
 ngspice's ``.noise``, with the source's share moved to 290 K. A row is held at
 every corner unless its worst corner says otherwise, and figures without a
 limit are not rows.
@@ -106,6 +120,24 @@ limit are not rows.
      - tt only
      - extracted, .noise
      - S
+   * - noise figure, 10 kHz, 60 dB range
+     - 22.4 dB (21.2 at tt), not met
+     - at most 10 dB
+     - ff_hot
+     - extracted, .noise
+     - B
+   * - noise figure, 500 kHz, 60 dB range
+     - 4.12 dB (3.11 at tt)
+     - at most 7 dB
+     - ff_hot
+     - extracted, .noise
+     - B
+   * - bias block's share of F - 1, 10 kHz
+     - 167 (127 at tt), not met
+     - at most 1.5
+     - ff_hot
+     - extracted, .noise
+     - B
    * - M1's gate resistance
      - 0.26 ohm
      - at most 5 ohm
@@ -232,6 +264,24 @@ limit are not rows.
      - ff_hot
      - extracted
      - S
+   * - wake-up to 10 mV after EN is low for 200 us or 10 ms, either range
+     - more than 500 us, not met
+     - at most 200 us
+     - tt, the only corner run
+     - extracted
+     - B
+   * - CAP's charge over that EN cycle
+     - not measured, OUT unsettled at the record's end (+5.04 to +5.07 nC in the 2 ms records of ds_wakeup)
+     - -0.5 to 0.5 nC
+     - tt, the only corner run
+     - extracted
+     - B
+   * - VDD to OUT gain, 100 kHz, 60 dB range
+     - -2.83 dB, not met
+     - at most -20 dB
+     - tt, the only corner run
+     - extracted
+     - B
    * - stage-2 sink's drain-gate voltage through an overload
      - 1.92 V
      - at most 1.95 V
@@ -304,12 +354,42 @@ limit are not rows.
      - ss_cold
      - extracted
      - D
+   * - VDD to OUT gain, 100 kHz, 46 dB range
+     - -16.7 dB
+     -  
+     - tt
+     - extracted
+     - B
+   * - VDD to OUT gain, 10 kHz
+     - +1.96 dB (60 dB range), -11.9 dB (46 dB range)
+     -  
+     - tt
+     - extracted
+     - B
    * - recovery after EN, to 10 mV
      - 786 us (46 dB), 1340 us (60 dB)
      -  
      - ss_hot
      - extracted
      - D
+   * - EN recovery to 10 mV after EN low for 20 us, 200 us, 1 ms, 10 ms
+     - 668 to 672 us (46 dB), 997 to 999 us (60 dB), the same for every low time
+     -  
+     - tt
+     - extracted
+     - B
+   * - overload recovery to 10 mV after 20 mV for 40 us at the input
+     - 246 us (-20 mV), 365 us (+20 mV) in the 46 dB range, 322 us and 335 us in the 60 dB range
+     -  
+     - tt
+     - extracted
+     - B
+   * - overload recovery after +20 mV then -20 mV, 40 us each
+     - 207 us (46 dB), 274 us (60 dB)
+     -  
+     - tt
+     - extracted
+     - B
    * - power-up until OUT within 10 mV with 1 uF coupling
      - 177 ms (46 dB), 93 ms (60 dB)
      -  
@@ -406,6 +486,14 @@ filters roll off only above a few kilohertz. At tt the noise figure is 21 dB
 at 10 kHz and 41 dB at 1 kHz (``doc/noise_spectrum_tt.csv``). The dynamic
 range pays 2.8 dB for it at tt (design notes, noise below the band).
 
+The noise bench therefore also holds the edges of the band, at most 10 dB at
+10 kHz and at most 7 dB at 500 kHz. At 10 kHz it adds up the input-referred
+noise of every generator inside lusir_bias, as a share of F - 1, and that
+share must stay at 1.5 or less. At tt the share is 127 of F - 1 = 131. The
+reference devices xr0 and xl1 give 64 and 37, mostly flicker, and the NS and
+PT filter resistors 11.1 and 8.2 (B). The 500 kHz figure is met at every
+corner, the other two are not met yet.
+
 Distortion and dynamic range
 ----------------------------
 
@@ -430,8 +518,11 @@ ff_hot            61.8 dB   1.03 V       298 uV      -63.7 dB         -62.6 dB
 (*) the largest swing that the fit covers, with THD still below -60 dB.
 
 Where the transistors distort most (ff_hot, ss_hot), the model reads 1 to 2 dB
-less THD than the transient. Where they read -83 dB at three corners alike,
-the transient's own floor is suspected and the model reads less. The model's
+less THD than the transient. Where they read about -83 dB (tt, ss_cold,
+ff_cold), that is the circuit's own distortion, with H2 at -84.4 dBc and H3
+at -88.3 dBc at tt, and the model reads 4 to 10 dB less. A transient with
+reltol 1e-5 and a 10 ns step moved the figure at tt by 0.06 dB (design notes,
+distortion in the model). The model's
 output noise is 2.6 to 5.1% above the ``.noise`` integral at every corner.
 
 The model
@@ -487,7 +578,20 @@ Recovery after EN. While EN is low every current stops and CAP holds its
 charge to within 0.08 mV over 100 us. When EN rises, the bias lines return
 over about 200 us and OUT swings close to the rails before settling, for 0.6
 to 1.3 ms in all (design notes, recovery after EN and power-up settling).
-A system that gates LUSIR should blank OUT for 1.5 ms after EN rises.
+How long EN was low hardly matters. At tt OUT is back within 10 mV 668 to
+672 us after EN rises in the 46 dB range and 997 to 999 us in the 60 dB
+range, whether EN was low for 20 us or 10 ms (B). Each cycle leaves CAP about
+0.5 mV high (+5.05 nC), which decays with IN's 40 ms time constant and moves
+OUT by well under 10 mV. A system that gates LUSIR should blank OUT for
+1.5 ms after EN rises. The rows of the project's own that hold the wake-up
+to 200 us and the charge to 0.5 nC are not met yet.
+
+Overload. A 20 mV step at the input drives OUT to a rail and charges CAP
+through the string. At tt OUT is back within 10 mV of its level 246 us after
+-20 mV for 40 us and 365 us after +20 mV for 40 us in the 46 dB range, and
+322 us and 335 us in the 60 dB range. After +20 mV and then -20 mV, 40 us
+each, it takes 207 us and 274 us (B). Times run from the end of the last
+input edge.
 
 Power-up. CAP charges from the S source in a few milliseconds, and IN charges
 through R_B and the coupling capacitor with a time constant of 40 ms for
@@ -495,6 +599,21 @@ through R_B and the coupling capacitor with a time constant of 40 ms for
 177 ms. A smaller coupling capacitor shortens this in proportion and raises
 the low-frequency corner of the input network.
 
-Supply. PSRR at 100 kHz is 60.6 dB at least, referred to the input, so
-supply ripple reaches OUT nearly at full size in the 60 dB range. The supply
-should be filtered to the level that the application's noise allows.
+Supply. A ripple on VDD reaches OUT 2.8 dB down at 100 kHz in the 60 dB
+range and 16.7 dB down in the 46 dB range, and 2.0 dB up and 11.9 dB down at
+10 kHz, at tt with EN tied to VDD (B). Referred to the input that is a PSRR of
+62.9 dB at 100 kHz and 57.7 dB at 10 kHz at tt, and at least 60.6 dB at
+100 kHz over the corners (D). Supply ripple therefore reaches OUT nearly at
+full size in the 60 dB range, and the supply should be filtered to the level
+that the application's noise allows. The row of the project's own that holds
+VDD to OUT at -20 dB or less at 100 kHz in the 60 dB range is not met yet.
+
+The capacitor on CAP. The string's ground leg, R_G of 4.7 ohm, must return
+to a node at the DC level of M1's source, near VDD/2, whose impedance stays
+well under R_G and whose noise stays well under the source's own
+0.9 nV/rtHz from 10 kHz up. A DC servo can set that level but cannot be that
+node. An amplifier that could would itself need about 0.3 nV/rtHz, which
+takes a g_m near 120 mS, about 7.5 mA or 13.5 mW on its own, beyond the
+10 mW that the specification allows for the whole IP. Returning R_G to VSS
+instead would need an NMOS input device, which the specification does not
+allow. The 10 uF capacitor therefore stays on the board.

@@ -511,8 +511,16 @@ folders (extracted core) against the thd bench of the last sign-off run.
    with M1 as its Norton equivalent, added as a current at X (kept): -63.6
    and -62.2 dB at ff_hot against -62.6 and -61.2 dB, and -87.3 and -77.1 dB
    at tt. The transistors read -82.7 to -83.6 dB in the 46 dB range at tt,
-   ss_cold and ff_cold alike, which looks like the transient's own floor. That
-   was not checked.
+   ss_cold and ff_cold alike, which looked like the transient's own floor. It
+   is not. A copy of the thd bench's 46 dB run with reltol 1e-5 on a
+   ``.options`` card and a 10 ns step limit, in place of the default reltol
+   and 50 ns, reads -82.83 dB at tt against -82.89 dB from the thd bench
+   itself (both ``signoff sim`` at tt on commit e108aa8, the copy through a
+   scratch configuration that includes ``signoff/lusir.toml``). Five-cycle
+   windows that start anywhere from 200 us to 300 us differ between the two
+   runs by 0.056 to 0.059 dB. The bench's record holds H2 at -84.4 dBc and H3
+   at -88.3 dBc, so -83 dB is the circuit's own distortion, and the model
+   reads 4 to 10 dB too little there.
 
 The string's nonlinearity, from a DC sweep of OUT on the core, moves thd46 by
 less than 0.4 dB. Its first sweep went 0.7 V each side, where the off range

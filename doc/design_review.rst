@@ -153,7 +153,8 @@ and the changed plan, and worked by hand arithmetic and single-device runs.
      - enable bench, row enable_cap_hold (at most 0.1 mV) at every corner
    * - 18
      - After a long overload the sink's gate has no DC path but R_K and swings
-       about N2 far enough to take the sink's V_DG past its 1.95 V rating.
+       about N2 far enough to take the sink's V_DG past 1.95 V, the top of the
+       models' stated range.
      - moderate
      - Back-to-back low-Vt diodes from the gate to N2 bound the swing. They
        carry nothing at the 10 mV that the gate moves in normal use.
@@ -235,11 +236,12 @@ and the changed plan, and worked by hand arithmetic and single-device runs.
        slower NS line, so 2.5 mA flows into CAP for tens of microseconds and
        OUT stays at a rail for about 0.5 ms.
      - minor
-     - None. No row covers the recovery after EN. It is a figure of the
-       datasheet: 568 to 1340 us until OUT is within 10 mV, longer than the
-       reading's estimate, for the reason in the design notes.
-     - ds_recovery bench at every corner, by ``make datasheet-runs``
-       (``doc/datasheet_runs.rst``)
+     - Not fixed yet. OUT is within 10 mV 568 to 1340 us after EN rises,
+       longer than the reading's estimate, for the reason in the design
+       notes. Rows of the project's own now hold it to 200 us, and CAP's
+       charge over the EN cycle to 0.5 nC, and stand in the pending list.
+     - recovery bench, rows recovery46_200u to cap_charge60_10m at every
+       corner, and the ds_wakeup bench by ``make datasheet-runs``
    * - 29
      - If the sink reference's cascode had its body in the deep n-well, its
        drain would sit 0.11 to 0.14 V above D1 and leave 5 uA of residue.

@@ -67,9 +67,9 @@ builds (303 x 214 um):
 ## Results
 
 The datasheet, `doc/datasheet.rst`, gives every figure with its source and
-run, the curves, the figures that no row holds (recovery after EN, power-up,
-supply rejection, the output's DC point and spread, the pin currents) and
-notes on noise and distortion.
+run, the curves, the figures that no row holds (recovery after EN against
+the time it was low, recovery from overloads, power-up, the output's DC point
+and spread, the pin currents) and notes on noise and distortion.
 
 Every figure below is from `signoff run signoff/lusir.toml` on commit 26239ca,
 at the five corners of the specification's
@@ -122,6 +122,22 @@ Rows of the project's own, from the same run:
 | gatebias_gain | 34.1 dB | at least 25 dB | ff_hot |
 | gatebias_error_high_supply, pm_gatebias_high_supply | 0.94 mV, 70.5 deg | 5 mV, 50 deg | ff_hot at 1.98 V |
 
+Rows of the project's own added since that run come from single bench runs
+on the same circuit, `signoff sim signoff/lusir.toml BENCH --corner CORNER`:
+the noise bench at every corner (tt, ss_hot and ff_hot on commit 613e686,
+ss_cold and ff_cold on commit e108aa8) and the recovery and psrr benches at tt
+on commit e108aa8. They hold the band's edges, the wake-up from EN and the
+supply rejection, and all but nf500k are not met yet.
+
+| Row | Figure | Limit | Worst at | Run |
+|---|---|---|---|---|
+| nf10k | 22.4 dB (21.2 at tt), not met | at most 10 dB | ff_hot | noise |
+| nf500k | 4.12 dB (3.11 at tt) | at most 7 dB | ff_hot | noise |
+| bias_share10k (lusir_bias's share of F - 1 at 10 kHz) | 167 (127 at tt), not met | at most 1.5 | ff_hot | noise |
+| recovery46_200u, recovery60_200u, recovery46_10m, recovery60_10m | over 500 us, the record's length, not met | at most 200 us | tt, the only corner run | recovery |
+| cap_charge46_200u, cap_charge60_200u, cap_charge46_10m, cap_charge60_10m | not measured, OUT unsettled at the record's end | -0.5 to 0.5 nC | tt, the only corner run | recovery |
+| psrr_supply60 (VDD to OUT, 100 kHz) | -2.83 dB, not met | at most -20 dB | tt, the only corner run | psrr |
+
 The drawn core has its own configuration, `signoff/lusir_core.toml`, whose
 run ends SIGNOFF PASS: no DRC error in Magic or KLayout, an LVS match, an area
 of 64,735 um2, and the string's ratios on the extracted core with the strap
@@ -142,8 +158,10 @@ one stripe too far, which shorts D1 to S in the layout alone (caught by LVS
 in `signoff/lusir_core.toml`).
 
 What is not met or not built yet stands in `signoff/pending`, which CI
-prints. At this commit it holds one line: the 3 dB noise figure at tt, a
-stretch row that the run prints as missed and that gates nothing. The design's
+prints. At this commit it holds the 3 dB noise figure at tt, a stretch row
+that the run prints as missed and that gates nothing, and the eleven rows of
+the project's own above that the circuit does not meet yet, each with its
+figure. The design's
 failures and their fixes are in `doc/design_notes.rst`, and the review of the
 plan and its changes in `doc/design_review.rst`.
 
@@ -164,7 +182,7 @@ matplotlib runs the measurement code and its tests.
 | `make core-metal` | writes `benches/core_metal.spice`, the metal in series with R_G, from the strap sizes in the layout script |
 | `make crossings` | runs every bench once at each crossing corner of `benches/crossings.toml` and writes `doc/crossings.rst`, outside CI |
 | `make rs-sweep` | runs `.noise` of the whole amplifier at tt for source resistances of 1 ohm to 10 kohm and the input noise spectrum, and writes `doc/rs_sweep.csv` and `doc/noise_spectrum_tt.csv`, outside CI |
-| `make datasheet-runs` | runs the datasheet benches of `benches/datasheet.toml` (recovery after EN, power-up, PSRR, DC point and spread, pin currents) and writes `doc/datasheet_runs.rst`, outside CI (about 27 minutes) |
+| `make datasheet-runs` | runs the datasheet benches of `benches/datasheet.toml` (EN recovery against the low time, overload recovery, power-up, supply rejection in both ranges, DC point and spread, pin currents) and writes `doc/datasheet_runs.rst`, outside CI (about 45 minutes, estimated from single runs at tt) |
 | `make plots` | draws the datasheet's curves into `doc/` from the last `signoff run` and the recorded sweep |
 | `signoff sim signoff/lusir.toml BENCH --corner tt` | runs one bench at one corner while designing (`--schematic` skips the extraction) |
 
@@ -176,7 +194,7 @@ test`.
 | Folder | Contents |
 |---|---|
 | `cells/` | the five leaf cells as xschem schematics, and the two SPICE levels above them (`lusir_amp.spice`, `lusir.spice`) |
-| `benches/` | one ngspice deck per bench, the shared fixture, the THD post-processing script, the model bench, the crossing corners, the datasheet benches and sweep, their scripts and the plotting script |
+| `benches/` | one ngspice deck per bench, the shared fixture, the post-processing scripts of the thd, noise and recovery benches, the model bench, the crossing corners, the datasheet benches and sweep, their scripts and the plotting script |
 | `layout/` | the Magic Tcl script of the drawn core, the strap-metal calculation and the PNG writer |
 | `lusir/` | measurement code (THD, integrated noise, reading ngspice records), the model of noise, gain and distortion (`model.py`), the decks of its block runs (`blockruns.py`) and its stored parameters (`record.py`) |
 | `signoff/` | the sign-off configurations (`lusir.toml`, kind models, and `lusir_core.toml`, kind analog), the locked limits and the pending list |
