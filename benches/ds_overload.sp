@@ -16,6 +16,11 @@ xdut VDD 0 IN OUT CAP IBIAS EN RANGE lusir
 .control
 set num_threads=1
 save v(out)
+
+* The vectors that outlive a run (supply, released, range_volts and stop) are
+* all first made before the first analysis, so they live in the const plot
+* and later lets update them there. A vector first made after a run would
+* belong to that run's plot and be out of sight after the next one.
 let supply = @vdd[dc]
 
 foreach kind 0 1 2

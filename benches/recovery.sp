@@ -20,6 +20,11 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 save v(out) v(cap) v(en) v(vdd)
+
+* The vectors that outlive a run (supply, the EN edge times, range_volts and
+* stop) are all first made before the first analysis, so they live in the
+* const plot and later lets update them there. A vector first made after a
+* run would belong to that run's plot and be out of sight after the next one.
 let supply = @vdd[dc]
 
 foreach low 200u 10m
