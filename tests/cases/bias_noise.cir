@@ -1,4 +1,4 @@
-* 50 ohm source into 1 kohm in xbias and 2 kohm in xload at 10 kHz, written to bias_noise.raw by this deck
+* 50 ohm source into 1 kohm in xbias and 2 kohm in xload at 10 kHz; ngspice -b bias_noise.cir writes bias_noise.raw
 * run from this folder: ngspice -b bias_noise.cir
 vsrc src 0 dc 0 ac 1
 rsource src in 50
