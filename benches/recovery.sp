@@ -14,12 +14,18 @@ xdut VDD 0 IN OUT CAP IBIAS EN RANGE lusir
 * to the run folder, where benches/recovery_post.py times OUT's return and
 * reads CAP's change. Range and EN-low time are changed with alter, because
 * a reset reloads the circuit and costs more than a run of 200 us.
+* CAP's charge is read on the capacitor itself (CAPC, behind the bond and ESR,
+* where a nanosecond edge current shows as a spike), in microvolts on a node
+* near 0.9 V, which the default
+* reltol of 1e-3 would blur by hundreds of microvolts.
+.options reltol=1e-5 vntol=1e-7
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-save v(out) v(cap) v(en) v(vdd)
+save v(out) v(capc) v(en) v(vdd)
 
 * The vectors that outlive a run (supply, the EN edge times, range_volts and
 * stop) are all first made before the first analysis, so they live in the
@@ -48,7 +54,7 @@ foreach low 200u 10m
     * so each EN edge is still resolved.
     let stop = rise_end + 500e-6
     tran 0.1u $&stop 0 5u
-    wrdata recovery{$gain}_{$low}.txt v(out) v(cap) v(en) v(vdd)
+    wrdata recovery{$gain}_{$low}.txt v(out) v(capc) v(en) v(vdd)
   end
 end
 .endc

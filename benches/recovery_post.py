@@ -14,20 +14,22 @@ from lusir.measure import crossing, read_wrdata, settling_time  # noqa: E402
 
 LOW_TIMES = {"20u": 20e-6, "200u": 200e-6, "1m": 1e-3, "10m": 10e-3}
 GAINS = (46, 60)
-COLUMNS = ["v(out)", "v(cap)", "v(en)", "v(vdd)"]
+COLUMNS = ["v(out)", "v(capc)", "v(en)", "v(vdd)"]
 BAND = 0.01
 C_CAP = 10e-6
 LEAD = 1e-6
 
-# CAP follows S through R_G with R_G times 10 uF, about 48.5 us, so its charge
-# is read only once OUT has stayed in the band for five of those.
-SETTLE = 250e-6
 
 
 def measure_case(path, low, record_after):
-    """Wake-up time in seconds, whether OUT came back, and CAP's charge in coulombs (None if unsettled)."""
+    """Wake-up time in seconds, whether OUT came back, and CAP's largest charge in coulombs.
+
+    The loop puts CAP back at its DC level in the end, so the net change after
+    a cycle says little. What OUT shows is CAP's largest departure from its
+    value before EN fell, taken from the fall to the record's end, with its sign.
+    """
     time, columns = read_wrdata(path, scale="time", columns=COLUMNS)
-    out, cap = columns["v(out)"], columns["v(cap)"]
+    out, cap = columns["v(out)"], columns["v(capc)"]
     en = columns["v(en)"] - columns["v(vdd)"] / 2
 
     fall = crossing(time, en, 0.0, rising=False)
@@ -42,12 +44,13 @@ def measure_case(path, low, record_after):
 
     final = float(np.interp(fall - LEAD, time, out))
     cap_before = float(np.interp(fall - LEAD, time, cap))
+    cycle = time >= fall
+    departure = cap[cycle] - cap_before
+    charge = float(departure[np.argmax(np.abs(departure))]) * C_CAP
     wake = settling_time(time, out, final, BAND, rise)
     if wake is None:
-        return time[-1] - rise, False, None
-    if time[-1] - (rise + wake) < SETTLE:
-        return wake, True, None
-    return wake, True, (cap[-1] - cap_before) * C_CAP
+        return time[-1] - rise, False, charge
+    return wake, True, charge
 
 
 def main(argv=None):
@@ -80,12 +83,7 @@ def main(argv=None):
                   "the record's end, so the wake-up time given is the record's length after EN rises",
                   file=sys.stderr)
         print(f"recovery{case}_us = {wake * 1e6:.6g}")
-
-        if charge is None:
-            print(f"recovery_post: {case}: OUT is not in the band for {SETTLE * 1e6:g} us before the record's "
-                  "end, so CAP has not settled and its charge is not given", file=sys.stderr)
-        else:
-            print(f"charge{case}_nc = {charge * 1e9:.6g}")
+        print(f"charge{case}_nc = {charge * 1e9:.6g}")
     return status
 
 

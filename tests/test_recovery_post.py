@@ -52,7 +52,7 @@ def record(path, low, step, tau=TAU, shift=0.0, after=500e-6, bump=None, seed=1)
         start, width, height = bump
         out = out + np.where((since > start) & (since < start + width), height, 0.0)
     cap = np.where(awake, CAP_OP + shift * (1 - np.exp(-since / TAU)), CAP_OP)
-    columns = {"v(out)": out, "v(cap)": cap, "v(en)": en, "v(vdd)": np.full_like(time, VDD)}
+    columns = {"v(out)": out, "v(capc)": cap, "v(en)": en, "v(vdd)": np.full_like(time, VDD)}
     path.write_text(wrdata_text(time, columns))
 
 
@@ -94,7 +94,7 @@ def test_four_cases(tmp_path):
         "recovery46_200u_us", "charge46_200u_nc",
         "recovery60_200u_us", "charge60_200u_nc",
         "recovery46_10m_us", "charge46_10m_nc",
-        "recovery60_10m_us",
+        "recovery60_10m_us", "charge60_10m_nc",
     ]
     # 100 mV back to 10 mV, then 300 mV below back to 10 mV
     assert figures["recovery46_200u_us"] == pytest.approx(TAU * math.log(10) * 1e6, abs=0.05)
@@ -106,10 +106,11 @@ def test_four_cases(tmp_path):
     assert figures["recovery46_10m_us"] == 0
     assert figures["charge46_10m_nc"] == pytest.approx(0.05, abs=1e-3)
 
-    # 1 V with 200 us is still 82 mV out at the end: the record's length, and no charge
+    # 1 V with 200 us is still 82 mV out at the end: the record's length, and
+    # CAP's departure at the end
     assert figures["recovery60_10m_us"] == pytest.approx(500.05, abs=1e-3)
     assert "60_10m: OUT is still outside" in result.stderr
-    assert "60_10m: OUT is not in the band" in result.stderr
+    assert figures["charge60_10m_nc"] == pytest.approx(-1.0 * (1 - math.exp(-500e-6 / TAU)), abs=2e-3)
 
 
 def test_other_low_times(tmp_path):
@@ -129,14 +130,33 @@ def test_other_low_times(tmp_path):
     assert "the record ends" in result.stderr
 
 
-def test_late_return_gives_no_charge(tmp_path):
+def test_late_return_still_gives_charge(tmp_path):
     standard(tmp_path)
     record(tmp_path / "recovery46_200u.txt", 200e-6, step=1.0, tau=70e-6, shift=20e-6)
     result, figures = run(tmp_path)
 
     assert result.returncode == 0, result.stderr
     assert figures["recovery46_200u_us"] == pytest.approx(70 * math.log(100), abs=0.05)
-    assert "charge46_200u_nc" not in figures
+    assert figures["charge46_200u_nc"] == pytest.approx(0.2, abs=1e-3)
+
+
+@pytest.mark.parametrize("height", [40e-6, -40e-6])
+def test_charge_is_the_largest_departure(tmp_path, height):
+    # CAP leaves by 40 uV and comes back to 5 uV: the figure is the 0.4 nC, with its sign
+    standard(tmp_path)
+    path = tmp_path / "recovery46_200u.txt"
+    record(path, 200e-6, step=0.1, shift=5e-6)
+    lines = path.read_text().splitlines()
+    rows = [[float(field) for field in line.split()] for line in lines[1:]]
+    for row in rows:
+        since = row[0] - (FALL + 200e-6 + EDGE / 2)
+        if 20e-6 < since < 40e-6:
+            row[2] += height
+    path.write_text(lines[0] + "\n" + "".join("".join(f"{n: .12e} " for n in row) + "\n" for row in rows))
+    result, figures = run(tmp_path)
+
+    assert result.returncode == 0, result.stderr
+    assert figures["charge46_200u_nc"] == pytest.approx(height * 10e-6 * 1e9, abs=0.06)
 
 
 def test_last_exit_counts(tmp_path):
