@@ -10,11 +10,11 @@ SIGNOFF_CONFIGS := signoff/lusir.toml $(filter-out signoff/lusir.toml signoff/%.
 # and its errors are lost.
 XSCHEM := xschem -r -n -s -q -x --rcfile cells/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlist layout layout-png core-metal test signoff crossings rs-sweep datasheet-runs plots clean
+.PHONY: all netlist layout core-netlist layout-png core-metal test signoff crossings rs-sweep datasheet-runs plots clean
 .NOTPARALLEL: all netlist
 .DELETE_ON_ERROR:
 
-all: netlist layout signoff
+all: netlist layout core-netlist signoff
 
 # Netlists
 netlist: $(NETLISTS)
@@ -39,12 +39,24 @@ build/layout/lusir_core.gds: layout/lusir_core.tcl
 	$(MAGIC) layout/lusir_core.tcl </dev/null >build/layout/lusir_core.log 2>&1 || { tail build/layout/lusir_core.log >&2; exit 1; }
 	@test -s $@ || { echo "$@: magic wrote no GDS" >&2; exit 1; }
 
+# The kit's res_generic_po has no head term and Magic extracts only w and l,
+# so the sign-off simulates Magic's extraction with r added to every unit.
+# Under a layout fault that breaks LVS this netlist cannot be built, which
+# is why the fault builds only the GDS.
+core-netlist: build/layout/lusir_core_heads.spice
+
+build/layout/lusir_core_heads.spice: build/layout/lusir_core.gds build/xschem/lusir_core.spice layout/heads.py layout/core_metal.py
+	signoff extract -D heads= signoff/lusir_core.toml lusir_core
+	$(PYTHON_EXE) layout/heads.py build/layout/lusir_core.gds --schematic build/xschem/lusir_core.spice \
+	  --annotate build/extracted/lusir_core.spice $@
+
 layout-png: build/layout/lusir_core.gds
 	$(PYTHON_EXE) layout/plot.py $< doc/lusir_core_layout.png
 
 core-metal:
-	{ echo "* Metal in series with R_G, written by layout/core_metal.py --param"; \
-	  python3 layout/core_metal.py --param; } >benches/core_metal.spice
+	{ echo "* Metal of the drawn core, written by layout/core_metal.py --param and layout/m1_metal.py --param"; \
+	  python3 layout/core_metal.py --param && python3 layout/m1_metal.py --param; } >benches/core_metal.spice.new
+	mv benches/core_metal.spice.new benches/core_metal.spice
 
 # Tests
 test:
@@ -52,7 +64,7 @@ test:
 	$(MAKE) signoff
 
 # Signoff
-signoff: netlist layout
+signoff: netlist layout core-netlist
 	@for config in $(SIGNOFF_CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit; \

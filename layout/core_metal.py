@@ -3,38 +3,58 @@
 Both straps are fed at their middle (S by the trunk and the bridge, CAP by
 its pin) and collect the units' current evenly along their length. A strap
 of half-length a with sheet conductance g per unit length then reads
-a / (3 g) for each half, and the two halves are in parallel. The head
-contacts (mcon) and the via 1 array are lumped; the plate-to-plate arrays
-above via 1 hold over ten thousand cuts each and are left out.
+a / (3 g) for each half, and the two halves are in parallel. The via 1
+array is lumped; the plate-to-plate arrays above it hold over ten thousand
+cuts each and are left out. The units' own contacts, up to their metal 1,
+belong to their heads (layout/heads.py).
 
 Prints the figure at each resistor corner of the kit and the .param line
 that the benches use, written with the kit's own sheet and via resistances.
 """
 
 import argparse
-import math
 import re
 from pathlib import Path
 
 TCL = Path(__file__).with_name("lusir_core.tcl")
 
-# kit sheet (ohm/sq) and per-cut (ohm) resistances at typical, with the
-# parameter names of the kit's continuous model set
+# kit sheet (ohm/sq) and per-cut (ohm) resistances, with the parameter names
+# of the kit's continuous model set
 KIT = {
-    "m1": ("sw_sky130_fd_pr__res_generic_m1_rs", 0.124),
-    "m2": ("sw_sky130_fd_pr__res_generic_m2_rs", 0.124),
-    "m3": ("sw_sky130_fd_pr__res_generic_m3_rs", 0.046),
-    "m4": ("sw_sky130_fd_pr__res_generic_m4_rs", 0.046),
-    "m5": ("sw_sky130_fd_pr__res_generic_m5_rs", 0.0275),
-    "mcon": ("sw_rcl1", 9.3),
-    "via1": ("sw_rcvia", 4.5),
+    "poly": "sw_rp1",
+    "licon": "sw_rcp1",
+    "li": "sw_rl1",
+    "m1": "sw_sky130_fd_pr__res_generic_m1_rs",
+    "m2": "sw_sky130_fd_pr__res_generic_m2_rs",
+    "m3": "sw_sky130_fd_pr__res_generic_m3_rs",
+    "m4": "sw_sky130_fd_pr__res_generic_m4_rs",
+    "m5": "sw_sky130_fd_pr__res_generic_m5_rs",
+    "mcon": "sw_rcl1",
+    "via1": "sw_rcvia",
+    "via2": "sw_rcvia2",
+    "via3": "sw_rcvia3",
+    "via4": "sw_rcvia4",
+}
+CORNERS = {
+    "typical": {"poly": 48.2, "licon": 145.0, "li": 12.3, "mcon": 9.3,
+                "m1": 0.124, "m2": 0.124, "m3": 0.046, "m4": 0.046, "m5": 0.0275,
+                "via1": 4.5, "via2": 3.41, "via3": 3.41, "via4": 3.41},
+    "high": {"poly": 55.6, "licon": 229.0, "li": 14.8, "mcon": 18.61,
+             "m1": 0.143, "m2": 0.143, "m3": 0.053, "m4": 0.053, "m5": 0.032,
+             "via1": 11.85, "via2": 6.623, "via3": 6.623, "via4": 6.623},
+    "low": {"poly": 42.1, "licon": 61.0, "li": 9.6, "mcon": 1.6,
+            "m1": 0.105, "m2": 0.105, "m3": 0.039, "m4": 0.039, "m5": 0.022,
+            "via1": 2.0, "via2": 1.373, "via3": 1.373, "via4": 1.373},
 }
 
-# generator head of a res_generic_po unit of width 7 um: mcon area
-HEAD_MCON = (6.84, 1.985)
-
 # cut rules as Magic draws them: border, cut, spacing
-CUTS = {"mcon": (0.0, 0.17, 0.19), "via1": (0.055, 0.15, 0.17)}
+CUTS = {
+    "mcon": (0.0, 0.17, 0.19),
+    "via1": (0.055, 0.15, 0.17),
+    "via2": (0.04, 0.2, 0.2),
+    "via3": (0.06, 0.2, 0.2),
+    "via4": (0.19, 0.8, 0.8),
+}
 
 
 def tcl_values(path):
@@ -60,10 +80,7 @@ def strap_terms(values):
     plate = values["strap_outer"] - values["strap_inner"]
     band = values["strap_outer"] - values["head_inner"]
     widths = {"m1": band, "m2": plate, "m3": plate, "m4": plate, "m5": plate}
-    cuts = {
-        "mcon": units * cut_count("mcon", *HEAD_MCON),
-        "via1": cut_count("via1", length - 0.2, band - 0.2),
-    }
+    cuts = {"via1": cut_count("via1", length - 0.2, band - 0.2)}
     return length / 2, widths, cuts
 
 
@@ -75,8 +92,8 @@ def strap_value(half, widths, cuts, sheet):
 
 
 def param_line(half, widths, cuts):
-    conductance = " + ".join(f"{width:g}/{KIT[layer][0]}" for layer, width in widths.items())
-    contacts = " + ".join(f"{KIT[kind][0]}/{count}" for kind, count in cuts.items())
+    conductance = " + ".join(f"{width:g}/{KIT[layer]}" for layer, width in widths.items())
+    contacts = " + ".join(f"{KIT[kind]}/{count}" for kind, count in cuts.items())
     one = f"{half:g}/(6*({conductance})) + {contacts}"
     return f".param rcapmetal = {{2*({one})}}"
 
@@ -91,17 +108,10 @@ def main():
         print(param_line(half, widths, cuts))
         return
 
-    corners = {
-        "typical": {name: value for name, (_, value) in KIT.items()},
-        "high": {"m1": 0.143, "m2": 0.143, "m3": 0.053, "m4": 0.053,
-                 "m5": 0.032, "mcon": 18.61, "via1": 11.85},
-        "low": {"m1": 0.105, "m2": 0.105, "m3": 0.039, "m4": 0.039,
-                "m5": 0.022, "mcon": 1.6, "via1": 2.0},
-    }
     print(f"strap half-length {half:.2f} um, widths "
           + ", ".join(f"{layer} {width:.3f}" for layer, width in widths.items())
           + " um, cuts " + ", ".join(f"{kind} {count}" for kind, count in cuts.items()))
-    for corner, sheet in corners.items():
+    for corner, sheet in CORNERS.items():
         lateral, contacts = strap_value(half, widths, cuts, sheet)
         total = 2 * (lateral + contacts)
         print(f"{corner}: each strap {1e3 * lateral:.1f} mohm lateral + "

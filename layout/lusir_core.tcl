@@ -4,7 +4,8 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/lusir_core.tcl
 # Coordinates are in microns. The devices come from the kit's generators and
 # everything else is drawn here. layout/core_metal.py reads the strap sizes
-# below to compute the metal in series with R_G.
+# below to compute the metal in series with R_G, and layout/m1_metal.py the
+# sizes of M1's gate feed and source collection.
 
 set out [expr {[info exists env(CORE_OUT)] ? $env(CORE_OUT) : "build/layout"}]
 file mkdir $out
@@ -76,18 +77,37 @@ set y_rf 200.5
 set w1 16.0
 set nf1 64
 set p1 0.79
-set col_x [list [expr {$x0 - 29}] [expr {$x0 + 29}]]
-set in_x [list [expr {$x0 - 58.5}] $x0 [expr {$x0 + 58.5}]]
+set row_count 8
+set col_offset 29.0
+set col_x [list [expr {$x0 - $col_offset}] [expr {$x0 + $col_offset}]]
 set s_straps {{-7.3 -4.1} {0.3 3.5}}
 set d_straps {{-3.5 -0.3} {4.1 7.3}}
+set stripe_pitch 6.4
+set stripe_half 2.5
+set s_bus_lo 31.0
+set s_bus_hi 37.0
+set s_bus_half 55.0
 
 proc stripe_x {cx j} { return [expr {$cx + ($j - $::nf1 / 2.0) * $::p1}] }
 proc gate_x {cx i} { return [expr {$cx + ($i - ($::nf1 - 1) / 2.0) * $::p1}] }
 
-set row_top [expr {$y_row0 + 7 * $row_pitch}]
+set row_top [expr {$y_row0 + ($row_count - 1) * $row_pitch}]
+set y_mid [expr {($y_row0 + $row_top) / 2}]
+
+# Gate bands run between the rows, and past the end rows by band_outer
+set band_inner 8.205
+set band_outer 8.8
+proc gate_band {r} {
+    set ya [expr {$::y_row0 + $r * $::row_pitch + $::band_inner}]
+    set yb [expr {$::y_row0 + ($r + 1) * $::row_pitch - $::band_inner}]
+    if {$r == -1} { set ya [expr {$::y_row0 - $::band_outer}] }
+    if {$r == $::row_count - 1} { set yb [expr {$::row_top + $::band_outer}] }
+    return [list $ya $yb]
+}
+
 set rows 0
 foreach cx $col_x {
-    for {set r 0} {$r < 8} {incr r} {
+    for {set r 0} {$r < $row_count} {incr r} {
         set cy [expr {$y_row0 + $r * $row_pitch}]
         place pfet_01v8_lvt m1_$rows $cx $cy w $w1 l 0.5 nf $nf1
         incr rows
@@ -131,12 +151,12 @@ foreach cx $col_x {
 
         # vertical S and D1 stripes on metal 3
         for {set k 0} {$k < 8} {incr k} {
-            set mx [expr {$cx + ($k - 3.5) * 6.4}]
+            set mx [expr {$cx + ($k - 3.5) * $stripe_pitch}]
             set straps [expr {$k % 2 == 0 ? $s_straps : $d_straps}]
             foreach strap $straps {
                 lassign $strap ya yb
-                via23 [expr {$mx - 2.4}] [expr {$cy + $ya + 0.1}] \
-                    [expr {$mx + 2.4}] [expr {$cy + $yb - 0.1}]
+                via23 [expr {$mx - $stripe_half + 0.1}] [expr {$cy + $ya + 0.1}] \
+                    [expr {$mx + $stripe_half - 0.1}] [expr {$cy + $yb - 0.1}]
             }
         }
     }
@@ -144,54 +164,64 @@ foreach cx $col_x {
     # gate bands between rows, on metal 1 and metal 2
     set xa [expr {[gate_x $cx 1] - 0.23}]
     set xb [expr {[gate_x $cx [expr {$nf1 - 2}]] + 0.23}]
-    for {set r -1} {$r < 8} {incr r} {
-        set ya [expr {$y_row0 + $r * $row_pitch + 8.205}]
-        set yb [expr {$y_row0 + ($r + 1) * $row_pitch - 8.205}]
-        if {$r == -1} { set ya [expr {$y_row0 - 8.8}] }
-        if {$r == 7} { set yb [expr {$row_top + 8.8}] }
+    for {set r -1} {$r < $row_count} {incr r} {
+        lassign [gate_band $r] ya yb
         rect m1 $xa $ya $xb $yb
         via12 [expr {$xa + 0.05}] [expr {$ya + 0.03}] [expr {$xb - 0.05}] [expr {$yb - 0.03}]
     }
 
     # S stripes run down to the S bus, D1 stripes up to the D1 bus
     for {set k 0} {$k < 8} {incr k} {
-        set mx [expr {$cx + ($k - 3.5) * 6.4}]
+        set mx [expr {$cx + ($k - 3.5) * $stripe_pitch}]
+        set xa [expr {$mx - $stripe_half}]
+        set xb [expr {$mx + $stripe_half}]
         if {$k % 2 == 0} {
-            rect m3 [expr {$mx - 2.5}] 31.0 [expr {$mx + 2.5}] [expr {$row_top + 8.0}]
-            via34 [expr {$mx - 2.4}] 31.1 [expr {$mx + 2.4}] 33.9
+            rect m3 $xa $s_bus_lo $xb [expr {$row_top + 8.0}]
+            via34 [expr {$xa + 0.1}] [expr {$s_bus_lo + 0.1}] [expr {$xb - 0.1}] [expr {$s_bus_hi - 0.1}]
         } else {
-            rect m3 [expr {$mx - 2.5}] [expr {$y_row0 - 8.0}] [expr {$mx + 2.5}] [expr {$row_top + 13.5}]
-            via34 [expr {$mx - 2.4}] [expr {$row_top + 10.6}] [expr {$mx + 2.4}] [expr {$row_top + 13.4}]
+            rect m3 $xa [expr {$y_row0 - 8.0}] $xb [expr {$row_top + 13.5}]
+            via34 [expr {$xa + 0.1}] [expr {$row_top + 10.6}] [expr {$xb - 0.1}] [expr {$row_top + 13.4}]
         }
     }
 }
 
-# gate bands joined by three vertical IN lines
-for {set r -1} {$r < 8} {incr r} {
-    set ya [expr {$y_row0 + $r * $row_pitch + 8.205}]
-    set yb [expr {$y_row0 + ($r + 1) * $row_pitch - 8.205}]
-    if {$r == -1} { set ya [expr {$y_row0 - 8.8}] }
-    if {$r == 7} { set yb [expr {$row_top + 8.8}] }
-    rect m2 [expr {$x0 - 60}] $ya [expr {$x0 + 60}] $yb
+# Gate feed. IN lands on metal 5 beside the S trunk at the middle of the
+# array, spreads on a metal 4 band to three metal 3 lines, and the lines
+# reach every gate band.
+set in_pitch 58.5
+set in_half 3.0
+set band_half 61.5
+set feed_half 10.0
+set pad_inner 3.0
+set pad_outer 23.0
+set in_x [list [expr {$x0 - $in_pitch}] $x0 [expr {$x0 + $in_pitch}]]
+for {set r -1} {$r < $row_count} {incr r} {
+    lassign [gate_band $r] ya yb
+    rect m2 [expr {$x0 - $band_half}] $ya [expr {$x0 + $band_half}] $yb
     foreach ix $in_x {
-        via23 [expr {$ix - 1.4}] [expr {$ya + 0.05}] [expr {$ix + 1.4}] [expr {$yb - 0.05}]
+        via23 [expr {$ix - $in_half + 0.1}] [expr {$ya + 0.05}] [expr {$ix + $in_half - 0.1}] [expr {$yb - 0.05}]
     }
 }
+set ya [expr {$y_mid - $feed_half}]
+set yb [expr {$y_mid + $feed_half}]
 foreach ix $in_x {
-    rect m3 [expr {$ix - 1.5}] [expr {$y_row0 - 8.8}] [expr {$ix + 1.5}] [expr {$row_top + 8.8}]
+    rect m3 [expr {$ix - $in_half}] [expr {$y_row0 - $band_outer}] [expr {$ix + $in_half}] [expr {$row_top + $band_outer}]
+    via34 [expr {$ix - $in_half + 0.1}] [expr {$ya + 0.1}] [expr {$ix + $in_half - 0.1}] [expr {$yb - 0.1}]
 }
-set ix [lindex $in_x 0]
-pin IN m3 [expr {$ix - 1.5}] [expr {$y_row0 - 8.8}] [expr {$ix + 1.5}] [expr {$y_row0 - 6.8}]
+rect m4 [expr {$x0 - $in_pitch - $in_half}] $ya [expr {$x0 + $in_pitch + $in_half}] $yb
+via45 [expr {$x0 - $pad_outer + 0.2}] [expr {$ya + 0.2}] [expr {$x0 - $pad_inner - 0.2}] [expr {$yb - 0.2}]
+pin IN m5 [expr {$x0 - $pad_outer}] $ya [expr {$x0 - $pad_inner}] $yb
 
 # S and D1 buses
-rect m4 [expr {$x0 - 55}] 31.0 [expr {$x0 + 55}] 34.0
-pin S m4 [expr {$x0 - 55}] 31.0 [expr {$x0 - 52}] 34.0
+rect m4 [expr {$x0 - $s_bus_half}] $s_bus_lo [expr {$x0 + $s_bus_half}] $s_bus_hi
+pin S m4 [expr {$x0 - $s_bus_half}] $s_bus_lo [expr {$x0 - $s_bus_half + 3}] $s_bus_hi
 rect m4 [expr {$x0 - 56}] [expr {$row_top + 10.5}] [expr {$x0 + 56}] [expr {$row_top + 13.5}]
 pin D1 m4 [expr {$x0 - 56}] [expr {$row_top + 10.5}] [expr {$x0 - 53}] [expr {$row_top + 13.5}]
 
 # M1 reaches R_G only through this bridge, at the strap's middle
 set bridge_half 10.0
-rect m4 [expr {$x0 - $bridge_half}] 26.0 [expr {$x0 + $bridge_half}] 34.0
+set bridge_lo 26.0
+rect m4 [expr {$x0 - $bridge_half}] $bridge_lo [expr {$x0 + $bridge_half}] $s_bus_hi
 
 # ---------------------------------------------------------------------------
 # R_G: 33 units in parallel, S strap above and CAP strap below
