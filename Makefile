@@ -72,15 +72,15 @@ signoff: netlist layout core-netlist
 	@echo "signoff/pending:"; if [ -s signoff/pending ]; then cat signoff/pending; else echo "  (no row)"; fi
 
 # Crossings of the specification's ranges, outside CI
-crossings: netlist
+crossings: netlist layout core-netlist
 	python3 benches/crossings.py
 
 # Noise against source resistance and the input noise spectrum at tt, outside CI
-rs-sweep: netlist layout
+rs-sweep: netlist layout core-netlist
 	python3 benches/rs_sweep.py
 
 # Datasheet figures that no row holds, outside CI
-datasheet-runs: netlist layout
+datasheet-runs: netlist layout core-netlist
 	python3 benches/datasheet_runs.py
 
 # Datasheet curves from the last sign-off run's folders and the recorded sweeps

@@ -1,25 +1,4 @@
-"""Head resistance of the drawn res_generic_po units, from the built GDS.
-
-The kit's res_generic_po model covers the body under the resistor marker and
-leaves its head term r at 0, and Magic extracts only w and l, so the heads
-are in no run unless the netlist carries r itself. The generator draws each
-head as poly running on past the marker to one row of licon cuts, local
-interconnect over the head and rows of mcon cuts up to metal 1. One head
-then reads
-
-    sw_rp1 * gap / w_eff + sw_rcp1 / licons + ladder
-
-with w_eff the kit's electrical width (w less 4 sw_polycd - poly_dw, as in
-its model). The licon row lies under the outermost mcon row, and the current
-spreads from there through the local interconnect to the other rows: a
-ladder with r_l of li between rows and r_c of mcon in each. Its input
-resistance is within a part in a thousand of the endless ladder's,
-(sqrt(r_l^2 + 4 r_l r_c) - r_l) / 2, which is what the expression carries.
-
-Run with $PYTHON_EXE, which has the klayout module. Given the extracted
-netlist, it writes that netlist again with r on every unit, after checking
-that the schematic's units carry the same expression.
-"""
+"""Contact heads of the drawn res_generic_po units, measured in the built GDS (run with $PYTHON_EXE)."""
 
 import argparse
 import math
@@ -75,6 +54,9 @@ def _rows(boxes):
     return [rows[y] for y in sorted(rows)]
 
 
+# The generator draws each head as poly running on past the marker to one
+# row of licon cuts, local interconnect over the head and rows of mcon cuts
+# up to metal 1.
 def measure_end(marker, layers, side):
     """Head at one end of a marker: side 1 is the upper end, -1 the lower."""
     x1, y1, x2, y2 = marker
@@ -158,6 +140,10 @@ def read_gds(path):
     return cells
 
 
+# The licon row lies under the outermost mcon row, and the current spreads
+# from there through the local interconnect to the other rows. The endless
+# ladder is within a part in a thousand of the drawn six rows, and is what
+# the expression carries.
 def ladder(r_l, r_c, rows=None):
     """Input resistance of the li and mcon ladder, endless when rows is None."""
     if rows is None:
@@ -177,6 +163,10 @@ def unit_value(head, sheet, rows=None):
     return 2 * one
 
 
+# w_eff is the kit's own electrical width, w less 4 sw_polycd - poly_dw. The
+# kit gives r its body's temperature coefficient while its poly contacts
+# (mrcp1) rise about 40% faster, so a unit errs by under 0.2% at either end
+# of the temperature range, alike in every unit.
 def expression(head):
     """The head term of one unit as an expression of the kit's corner parameters."""
     r_l = f"{KIT['li']}*{head.row_pitch:g}/{head.li_width:g}"

@@ -1,20 +1,4 @@
-"""Metal that feeds M1's gates and collects its sources, from layout/lusir_core.tcl.
-
-Capacitance-only extraction sees none of it. Each side is solved as a
-resistor network in which every active finger draws an equal share: gate
-charge on the IN side, channel current on the S side. The noise resistance
-of a network is then the sum over its pieces of R (I / I_total)^2, which is
-also the real part of its input impedance at low frequency. Metal 1 and
-metal 2 of a gate band are joined by a continuous via 1 array and are taken
-as one conductor, the via 1 array being lumped per band; so are the two
-source straps of a row. Each pad, tap and landing is its via array lumped.
-
-Solved at the kit's typical values, the sum splits into one coefficient for
-each sheet and cut resistance, and the .param lines written for the benches
-use the kit's corner parameters with those coefficients. At the other
-corners the currents keep their typical paths, so the lines err high, by
-the margin that the script prints.
-"""
+"""Metal that feeds M1's gates and collects its sources, solved from layout/lusir_core.tcl."""
 
 import argparse
 import re
@@ -37,6 +21,13 @@ GATE_MCON = 1
 STRIPE_VIA = (0.26, 0.2)
 
 
+# Every active finger draws an equal share: gate charge on the IN side,
+# channel current on the S side. The noise resistance of a network is the sum
+# of R (I / I_total)^2 over its pieces, the real part of its input impedance
+# at low frequency. Solved at the kit's typical values it splits into one
+# coefficient for each sheet and cut resistance, so the .param lines follow
+# the kit's corner parameters. Away from typical the currents keep their
+# typical paths and the lines err high, by the margin that main() prints.
 class Network:
     def __init__(self):
         self.nodes = {}
@@ -153,6 +144,8 @@ class Array:
         return range(-1, self.row_count)
 
 
+# Metal 1 and metal 2 of a gate band are joined by a continuous via 1 array
+# and are taken as one conductor, the array lumped per band and column.
 def gate_network(v):
     """IN pad to every gate contact's metal 1."""
     array = Array(v)
@@ -215,6 +208,8 @@ def gate_network(v):
     return net, ends
 
 
+# The two source straps of a row are taken as one, the stripes' own metal 1
+# is left to the device, and each via array is lumped.
 def source_network(v):
     """Every source stripe to the bridge onto R_G's S strap."""
     array = Array(v)
