@@ -88,7 +88,7 @@ The worst corner is given, and the range where it helps.
 | function | 0.787 V | 0.755 to 0.848 V | ff_hot | core extracted, rest schematic |
 | nf | 5.69 dB | at most 7 dB | ff_hot (4.61 at tt) | core extracted, rest schematic, `.noise` |
 | nf_stretch | 4.61 dB | at most 3 dB, stretch | tt | `.noise`, not met |
-| gate_resistance | 0.26 ohm | at most 5 ohm | ss_cold | computed from the drawn fingers and rp1, rcp1 |
+| gate_resistance | 0.44 ohm | at most 5 ohm | ss_cold | computed from the drawn fingers, their contacts and the metal that feeds them (0.33 at tt; noise bench on commit de5562f) |
 | gain46 | 46.12 to 46.24 dB | 45.5 to 46.5 dB | ff_hot, ss_hot | core extracted, rest schematic |
 | gain60 | 59.89 to 60.08 dB | 59.5 to 60.5 dB | ff_hot, ss_hot | core extracted, rest schematic |
 | gain46_mismatch | 46.15 to 46.25 dB | 45.5 to 46.5 dB | 30 samples at tt | core extracted, rest schematic |
@@ -124,9 +124,10 @@ Rows of the project's own, from the same run:
 
 The drawn core has its own configuration, `signoff/lusir_core.toml`, whose
 run ends SIGNOFF PASS: no DRC error in Magic or KLayout, an LVS match, an area
-of 64,735 um2, and the string's ratios on the extracted core with the strap
-metal (60.39 to 60.42 dB and 46.48 to 46.51 dB at tt, ss_cold and ff_hot,
-against 60.33 to 60.63 dB and 46.28 to 46.78 dB). Each block's benches were
+of 64,735 um2, and the string's ratios on the extracted core with the
+resistor units' contact heads and the strap metal (60.42 to 60.43 dB and
+46.50 to 46.52 dB at tt, ss_cold and ff_hot on commit de5562f, against 60.33
+to 60.63 dB and 46.28 to 46.78 dB). Each block's benches were
 also run once at the crossings of the specification's ranges by `make
 crossings`, which writes `doc/crossings.rst`.
 
@@ -161,7 +162,8 @@ matplotlib runs the measurement code and its tests.
 | `make test` | runs pytest, then `signoff run` whole on each configuration in `signoff/`, then prints `signoff/pending` |
 | `make layout` | runs `layout/lusir_core.tcl` in Magic and writes `build/layout/lusir_core.gds` |
 | `make layout-png` | writes `doc/lusir_core_layout.png` from the built layout |
-| `make core-metal` | writes `benches/core_metal.spice`, the metal in series with R_G, from the strap sizes in the layout script |
+| `make core-netlist` | extracts the drawn core with `signoff extract` and writes `build/layout/lusir_core_heads.spice`, the same netlist with each resistor unit's contact heads, which the sign-off simulates |
+| `make core-metal` | writes `benches/core_metal.spice`, the metal in series with R_G and the metal of M1's gate feed and source, from the sizes in the layout script |
 | `make crossings` | runs every bench once at each crossing corner of `benches/crossings.toml` and writes `doc/crossings.rst`, outside CI |
 | `make rs-sweep` | runs `.noise` of the whole amplifier at tt for source resistances of 1 ohm to 10 kohm and the input noise spectrum, and writes `doc/rs_sweep.csv` and `doc/noise_spectrum_tt.csv`, outside CI |
 | `make datasheet-runs` | runs the datasheet benches of `benches/datasheet.toml` (recovery after EN, power-up, PSRR, DC point and spread, pin currents) and writes `doc/datasheet_runs.rst`, outside CI (about 27 minutes) |
@@ -177,7 +179,7 @@ test`.
 |---|---|
 | `cells/` | the five leaf cells as xschem schematics, and the two SPICE levels above them (`lusir_amp.spice`, `lusir.spice`) |
 | `benches/` | one ngspice deck per bench, the shared fixture, the THD post-processing script, the model bench, the crossing corners, the datasheet benches and sweep, their scripts and the plotting script |
-| `layout/` | the Magic Tcl script of the drawn core, the strap-metal calculation and the PNG writer |
+| `layout/` | the Magic Tcl script of the drawn core, the calculations of its metal and of the resistor heads, and the PNG writer |
 | `lusir/` | measurement code (THD, integrated noise, reading ngspice records), the model of noise, gain and distortion (`model.py`), the decks of its block runs (`blockruns.py`) and its stored parameters (`record.py`) |
 | `signoff/` | the sign-off configurations (`lusir.toml`, kind models, and `lusir_core.toml`, kind analog), the locked limits and the pending list |
 | `tests/` | pytest tests, project-written inputs in `tests/cases/`, planted faults in `tests/faults/` |
