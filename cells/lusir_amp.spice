@@ -5,7 +5,7 @@ xbias IBIAS EN VDD VSS PS PSC PCG PT NS N2 PG ENB ENI END SET HB VREF lusir_bias
 xgatebias IN VDD VSS PS PSC PG N2 ENB END SET HB FVO FVI VREF SGO SGI lusir_gatebias
 xcore IN S D1 FB CAP RANGE VDD VSS lusir_core
 xstage1 S D1 X VDD VSS PS PCG PT NS ENI ENB lusir_stage1
-xstage2 X OUT VDD VSS N2 ENB lusir_stage2
+xstage2 X OUT VDD VSS N2 ENB END lusir_stage2
 
 * estimated wire loads, 0.2 fF/um of metal 2 to 3 over field; the core's
 * own nets come from its extracted layout

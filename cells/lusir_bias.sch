@@ -214,83 +214,68 @@ C {devices/lab_pin.sym} 740 -230 0 0 {name=l221 lab=IBIAS}
 C {devices/lab_pin.sym} 780 -200 0 1 {name=l222 lab=VSS}
 C {devices/lab_pin.sym} 780 -230 0 1 {name=l223 lab=VSS}
 T {20 mirror units, 50 uA: the S unit and nf's 25 uA} 860 -240 0 0 0.2 0.2 {}
-T {held gate-line filters: each line keeps its charge while EN is low (series switch open); a long res_high_po puts the corner near 50 to 330 Hz, below the band} 0 1210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 60 1300 0 0 {name=ips W=1 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {held gate-line filters: each line keeps its charge while EN is low and until END (series switch open, closed only once the references have settled); a long res_high_po puts the corner near 50 to 330 Hz, below the band} 0 1210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 60 1300 0 0 {name=ips W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 80 1270 0 1 {name=l224 lab=PSI}
-C {devices/lab_pin.sym} 40 1300 0 0 {name=l225 lab=ENI}
+C {devices/lab_pin.sym} 40 1300 0 0 {name=l225 lab=END}
 C {devices/lab_pin.sym} 80 1330 0 1 {name=l226 lab=PSR}
 C {devices/lab_pin.sym} 80 1300 0 1 {name=l227 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 280 1300 2 1 {name=fps W=0.35 L=2620 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 280 1270 0 1 {name=l228 lab=PSI}
 C {devices/lab_pin.sym} 280 1330 0 1 {name=l229 lab=PS}
 C {devices/lab_pin.sym} 260 1300 0 0 {name=l230 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 1300 0 0 {name=ipt W=1 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 1300 0 0 {name=ipt W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 520 1270 0 1 {name=l231 lab=PTI}
-C {devices/lab_pin.sym} 480 1300 0 0 {name=l232 lab=ENI}
+C {devices/lab_pin.sym} 480 1300 0 0 {name=l232 lab=END}
 C {devices/lab_pin.sym} 520 1330 0 1 {name=l233 lab=PTR}
 C {devices/lab_pin.sym} 520 1300 0 1 {name=l234 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 720 1300 2 1 {name=fpt W=0.35 L=10480 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 720 1270 0 1 {name=l235 lab=PTI}
 C {devices/lab_pin.sym} 720 1330 0 1 {name=l236 lab=PT}
 C {devices/lab_pin.sym} 700 1300 0 0 {name=l237 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 940 1300 0 0 {name=ins W=1 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 940 1300 0 0 {name=ins W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 960 1270 0 1 {name=l238 lab=NSI}
-C {devices/lab_pin.sym} 920 1300 0 0 {name=l239 lab=ENI}
+C {devices/lab_pin.sym} 920 1300 0 0 {name=l239 lab=END}
 C {devices/lab_pin.sym} 960 1330 0 1 {name=l240 lab=NSR}
 C {devices/lab_pin.sym} 960 1300 0 1 {name=l241 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1160 1300 2 1 {name=fns W=0.35 L=2880 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1160 1270 0 1 {name=l242 lab=NSI}
 C {devices/lab_pin.sym} 1160 1330 0 1 {name=l243 lab=NS}
 C {devices/lab_pin.sym} 1140 1300 0 0 {name=l244 lab=VSS}
-T {NMOS switches throughout: gate at VSS and both ends above it while off, so a held line loses charge by junction leakage only} 0 1360 0 0 0.2 0.2 {}
-T {bypass: the reference drives each line directly from END (about 40 us after EN) until HB falls (about 85 us), and after power-up until P2B falls (about 3 ms)} 0 1460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 60 1550 0 0 {name=bps2 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {NMOS switches throughout, W 0.42 where speed allows: gate at VSS and both ends above it while off, so a held line loses charge by junction leakage only} 0 1360 0 0 0.2 0.2 {}
+T {bypass: the reference drives each line directly from END (about 40 us after EN) until HB falls (about 85 us), and after power-up until P2B falls (about 3 ms); see WIN below} 0 1460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 60 1550 0 0 {name=bps2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 80 1520 0 1 {name=l245 lab=PSB}
 C {devices/lab_pin.sym} 40 1550 0 0 {name=l246 lab=END}
 C {devices/lab_pin.sym} 80 1580 0 1 {name=l247 lab=PSR}
 C {devices/lab_pin.sym} 80 1550 0 1 {name=l248 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 280 1550 0 0 {name=bps W=4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 280 1550 0 0 {name=bps W=1 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 300 1520 0 1 {name=l249 lab=PS}
-C {devices/lab_pin.sym} 260 1550 0 0 {name=l250 lab=HB}
+C {devices/lab_pin.sym} 260 1550 0 0 {name=l250 lab=WIN}
 C {devices/lab_pin.sym} 300 1580 0 1 {name=l251 lab=PSB}
 C {devices/lab_pin.sym} 300 1550 0 1 {name=l252 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 1550 0 0 {name=pps W=4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 520 1520 0 1 {name=l253 lab=PS}
-C {devices/lab_pin.sym} 480 1550 0 0 {name=l254 lab=P2B}
-C {devices/lab_pin.sym} 520 1580 0 1 {name=l255 lab=PSB}
-C {devices/lab_pin.sym} 520 1550 0 1 {name=l256 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 1550 0 0 {name=bpt2 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 1550 0 0 {name=bpt2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 740 1520 0 1 {name=l257 lab=PTB}
 C {devices/lab_pin.sym} 700 1550 0 0 {name=l258 lab=END}
 C {devices/lab_pin.sym} 740 1580 0 1 {name=l259 lab=PTR}
 C {devices/lab_pin.sym} 740 1550 0 1 {name=l260 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 940 1550 0 0 {name=bpt W=4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 940 1550 0 0 {name=bpt W=1 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 960 1520 0 1 {name=l261 lab=PT}
-C {devices/lab_pin.sym} 920 1550 0 0 {name=l262 lab=HB}
+C {devices/lab_pin.sym} 920 1550 0 0 {name=l262 lab=WIN}
 C {devices/lab_pin.sym} 960 1580 0 1 {name=l263 lab=PTB}
 C {devices/lab_pin.sym} 960 1550 0 1 {name=l264 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1160 1550 0 0 {name=ppt W=4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1180 1520 0 1 {name=l265 lab=PT}
-C {devices/lab_pin.sym} 1140 1550 0 0 {name=l266 lab=P2B}
-C {devices/lab_pin.sym} 1180 1580 0 1 {name=l267 lab=PTB}
-C {devices/lab_pin.sym} 1180 1550 0 1 {name=l268 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1380 1550 0 0 {name=bns2 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1380 1550 0 0 {name=bns2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1400 1520 0 1 {name=l269 lab=NSB}
 C {devices/lab_pin.sym} 1360 1550 0 0 {name=l270 lab=END}
 C {devices/lab_pin.sym} 1400 1580 0 1 {name=l271 lab=NSR}
 C {devices/lab_pin.sym} 1400 1550 0 1 {name=l272 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 1550 0 0 {name=bns W=4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 1550 0 0 {name=bns W=1 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1520 0 1 {name=l273 lab=NS}
-C {devices/lab_pin.sym} 1580 1550 0 0 {name=l274 lab=HB}
+C {devices/lab_pin.sym} 1580 1550 0 0 {name=l274 lab=WIN}
 C {devices/lab_pin.sym} 1620 1580 0 1 {name=l275 lab=NSB}
 C {devices/lab_pin.sym} 1620 1550 0 1 {name=l276 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1820 1550 0 0 {name=pns W=4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1840 1520 0 1 {name=l277 lab=NS}
-C {devices/lab_pin.sym} 1800 1550 0 0 {name=l278 lab=P2B}
-C {devices/lab_pin.sym} 1840 1580 0 1 {name=l279 lab=NSB}
-C {devices/lab_pin.sym} 1840 1550 0 1 {name=l280 lab=VSS}
-T {cascode gate line: PSH holds the PSC diode on 50 pF while off; the cascode gates PCG are switched between VDD and PSH, so the S source starts within nanoseconds of EN} 0 1710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 60 1800 0 0 {name=ipsc W=1 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {cascode gate line: PSH holds the PSC diode on 50 pF while off; the cascode gates PCG are switched between VDD and PSH, so the S source starts within nanoseconds of EN; tcn alone, because a PMOS half leaks tens of nA into PSH at 105 C} 0 1710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 60 1800 0 0 {name=ipsc W=2 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 80 1770 0 1 {name=l281 lab=PSH}
 C {devices/lab_pin.sym} 40 1800 0 0 {name=l282 lab=ENI}
 C {devices/lab_pin.sym} 80 1830 0 1 {name=l283 lab=PSC}
@@ -300,16 +285,6 @@ C {devices/lab_pin.sym} 300 1830 0 1 {name=l285 lab=VDD}
 C {devices/lab_pin.sym} 260 1800 0 0 {name=l286 lab=PSH}
 C {devices/lab_pin.sym} 300 1770 0 1 {name=l287 lab=VDD}
 C {devices/lab_pin.sym} 300 1800 0 1 {name=l288 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 500 1800 0 0 {name=tcn W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 520 1770 0 1 {name=l289 lab=PCG}
-C {devices/lab_pin.sym} 480 1800 0 0 {name=l290 lab=ENI}
-C {devices/lab_pin.sym} 520 1830 0 1 {name=l291 lab=PSH}
-C {devices/lab_pin.sym} 520 1800 0 1 {name=l292 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 720 1800 0 0 {name=tcp W=8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 740 1830 0 1 {name=l293 lab=PCG}
-C {devices/lab_pin.sym} 700 1800 0 0 {name=l294 lab=ENB}
-C {devices/lab_pin.sym} 740 1770 0 1 {name=l295 lab=PSH}
-C {devices/lab_pin.sym} 740 1800 0 1 {name=l296 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 940 1800 0 0 {name=ocs W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 960 1830 0 1 {name=l297 lab=PCG}
 C {devices/lab_pin.sym} 920 1800 0 0 {name=l298 lab=ENI}
@@ -489,3 +464,49 @@ C {devices/lab_pin.sym} 1400 2770 0 1 {name=l433 lab=P2B}
 C {devices/lab_pin.sym} 1360 2800 0 0 {name=l434 lab=P2}
 C {devices/lab_pin.sym} 1400 2830 0 1 {name=l435 lab=VSS}
 C {devices/lab_pin.sym} 1400 2800 0 1 {name=l436 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 1800 0 0 {name=tcn W=4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 520 1770 0 1 {name=l437 lab=PCG}
+C {devices/lab_pin.sym} 480 1800 0 0 {name=l438 lab=ENI}
+C {devices/lab_pin.sym} 520 1830 0 1 {name=l439 lab=PSH}
+C {devices/lab_pin.sym} 520 1800 0 1 {name=l440 lab=VSS}
+T {bypass gate WIN = ENI and (HB or P2B): one line-side switch a line, open whenever EN is low, so only two small diffusions touch a held line} 0 3210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 60 3300 0 0 {name=w1a W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 80 3330 0 1 {name=l441 lab=WO1}
+C {devices/lab_pin.sym} 40 3300 0 0 {name=l442 lab=HB}
+C {devices/lab_pin.sym} 80 3270 0 1 {name=l443 lab=VDD}
+C {devices/lab_pin.sym} 80 3300 0 1 {name=l444 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 280 3300 0 0 {name=w1b W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 300 3330 0 1 {name=l445 lab=NWIN}
+C {devices/lab_pin.sym} 260 3300 0 0 {name=l446 lab=P2B}
+C {devices/lab_pin.sym} 300 3270 0 1 {name=l447 lab=WO1}
+C {devices/lab_pin.sym} 300 3300 0 1 {name=l448 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 500 3300 0 0 {name=w1c W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 520 3270 0 1 {name=l449 lab=NWIN}
+C {devices/lab_pin.sym} 480 3300 0 0 {name=l450 lab=HB}
+C {devices/lab_pin.sym} 520 3330 0 1 {name=l451 lab=VSS}
+C {devices/lab_pin.sym} 520 3300 0 1 {name=l452 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 720 3300 0 0 {name=w1d W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 740 3270 0 1 {name=l453 lab=NWIN}
+C {devices/lab_pin.sym} 700 3300 0 0 {name=l454 lab=P2B}
+C {devices/lab_pin.sym} 740 3330 0 1 {name=l455 lab=VSS}
+C {devices/lab_pin.sym} 740 3300 0 1 {name=l456 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 940 3300 0 0 {name=w2a W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 960 3330 0 1 {name=l457 lab=WO2}
+C {devices/lab_pin.sym} 920 3300 0 0 {name=l458 lab=NWIN}
+C {devices/lab_pin.sym} 960 3270 0 1 {name=l459 lab=VDD}
+C {devices/lab_pin.sym} 960 3300 0 1 {name=l460 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1160 3300 0 0 {name=w2b W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1180 3330 0 1 {name=l461 lab=WIN}
+C {devices/lab_pin.sym} 1140 3300 0 0 {name=l462 lab=ENB}
+C {devices/lab_pin.sym} 1180 3270 0 1 {name=l463 lab=WO2}
+C {devices/lab_pin.sym} 1180 3300 0 1 {name=l464 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 3300 0 0 {name=w2c W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1400 3270 0 1 {name=l465 lab=WIN}
+C {devices/lab_pin.sym} 1360 3300 0 0 {name=l466 lab=NWIN}
+C {devices/lab_pin.sym} 1400 3330 0 1 {name=l467 lab=VSS}
+C {devices/lab_pin.sym} 1400 3300 0 1 {name=l468 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 3300 0 0 {name=w2d W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 3270 0 1 {name=l469 lab=WIN}
+C {devices/lab_pin.sym} 1580 3300 0 0 {name=l470 lab=ENB}
+C {devices/lab_pin.sym} 1620 3330 0 1 {name=l471 lab=VSS}
+C {devices/lab_pin.sym} 1620 3300 0 1 {name=l472 lab=VSS}

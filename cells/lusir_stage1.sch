@@ -105,7 +105,7 @@ C {devices/lab_pin.sym} 360 730 0 1 {name=l5 lab=D1}
 C {devices/lab_pin.sym} 320 760 0 0 {name=l6 lab=ENI}
 C {devices/lab_pin.sym} 360 790 0 1 {name=l7 lab=KD}
 C {devices/lab_pin.sym} 360 760 0 1 {name=l8 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 560 760 0 0 {name=sf W=10 L=0.15 nf=1 mult=25 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 560 760 0 0 {name=sf W=10 L=0.5 nf=1 mult=80 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 580 790 0 1 {name=l13 lab=VDF}
 C {devices/lab_pin.sym} 540 760 0 0 {name=l14 lab=ENB}
 C {devices/lab_pin.sym} 580 730 0 1 {name=l15 lab=VDD}

@@ -4,6 +4,13 @@ K {}
 V {}
 S {}
 E {}
+C {devices/ipin.sym} -300 -1100 0 0 {name=p1 lab=X sim_pinnumber=1}
+C {devices/opin.sym} -300 -1060 0 0 {name=p2 lab=OUT sim_pinnumber=2}
+C {devices/iopin.sym} -300 -1020 0 0 {name=p3 lab=VDD sim_pinnumber=3}
+C {devices/iopin.sym} -300 -980 0 0 {name=p4 lab=VSS sim_pinnumber=4}
+C {devices/ipin.sym} -300 -940 0 0 {name=p5 lab=N2 sim_pinnumber=5}
+C {devices/ipin.sym} -300 -900 0 0 {name=p6 lab=ENB sim_pinnumber=6}
+C {devices/ipin.sym} -300 -860 0 0 {name=p7 lab=END sim_pinnumber=7}
 T {Ports} -360 -480 0 0 0.2 0.2 {}
 T {Output stage} 120 -480 0 0 0.2 0.2 {}
 T {class-A driver, 1.8 mA for the 46 dB range's
@@ -22,12 +29,6 @@ T {Miller compensation} 560 -480 0 0 0.2 0.2 {}
 T {96 ohm nulling resistor} 560 -320 0 0 0.2 0.2 {}
 T {1.5 pF Miller capacitor; a smaller one moves the crossover
 but not the loop gain at 200 kHz, which the impedance at X sets} 560 -120 0 0 0.2 0.2 {}
-C {devices/ipin.sym} -320 -420 0 0 {name=p1 lab=X sim_pinnumber=1}
-C {devices/opin.sym} -320 -380 0 0 {name=p2 lab=OUT sim_pinnumber=2}
-C {devices/iopin.sym} -320 -340 0 0 {name=p3 lab=VDD sim_pinnumber=3}
-C {devices/iopin.sym} -320 -300 0 0 {name=p4 lab=VSS sim_pinnumber=4}
-C {devices/ipin.sym} -320 -260 0 0 {name=p5 lab=N2 sim_pinnumber=5}
-C {devices/ipin.sym} -320 -220 0 0 {name=p6 lab=ENB sim_pinnumber=6}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -380 0 0 {name=MD W=20 L=1 nf=1 mult=120 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -180 0 0 {name=MK W=5 L=1 nf=1 mult=88 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/res_generic_po.sym} 600 -380 2 0 {name=RZ W=2 L=4 mult=1 model=res_generic_po spiceprefix=X}
@@ -79,3 +80,9 @@ C {devices/lab_pin.sym} 240 390 0 1 {name=l18 lab=VDR}
 C {devices/lab_pin.sym} 200 360 0 0 {name=l19 lab=ENB}
 C {devices/lab_pin.sym} 240 330 0 1 {name=l20 lab=VDD}
 C {devices/lab_pin.sym} 240 360 0 1 {name=l21 lab=VDD}
+T {kn ties KG to N2 from EN rising until the bypass window opens (about 40 us), so the sink starts at its bias while X settles} 420 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 360 0 0 {name=kn W=4 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 460 390 0 1 {name=l22 lab=KG}
+C {devices/lab_pin.sym} 420 360 0 0 {name=l23 lab=END}
+C {devices/lab_pin.sym} 460 330 0 1 {name=l24 lab=N2}
+C {devices/lab_pin.sym} 460 360 0 1 {name=l25 lab=VDD}

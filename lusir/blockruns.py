@@ -435,7 +435,7 @@ def stage2_deck(corner, op, load):
         + "vdd VDD 0 {vdd}\n"
         + BIAS_BLOCKS
         + "vsp IN 0 dc {vin0}\n"
-        + "xstage2 X OUT VDD 0 N2 ENB lusir_stage2\n"
+        + "xstage2 X OUT VDD 0 N2 ENB END lusir_stage2\n"
         + f"vx X 0 dc {{vx0}} ac 0 sin({{vx0}} {{ax}} {F_SIGNAL:.6g} 0 0 0)\n"
         + "cwx X 0 60f\n"
         + "* the string from OUT to S, which follows IN, and the pin's load\n"
@@ -443,7 +443,7 @@ def stage2_deck(corner, op, load):
         + "vret RET 0 dc {vret0}\n"
         + "cwo OUT 0 100f\n"
         + "cload OUT 0 5p\n"
-        + "xheld XHELD OUTHELD VDD 0 N2 ENB lusir_stage2\n"
+        + "xheld XHELD OUTHELD VDD 0 N2 ENB END lusir_stage2\n"
         + "vxheld XHELD 0 dc {vx0}\n"
         + "vheld OUTHELD 0 dc {vout0} ac 0\n"
         + _control("\n".join(body) + "\n")
