@@ -242,34 +242,34 @@ C {sky130_fd_pr/res_high_po.sym} 1160 1300 2 1 {name=fns W=0.35 L=2880 model=res
 C {devices/lab_pin.sym} 1160 1270 0 1 {name=l242 lab=NSI}
 C {devices/lab_pin.sym} 1160 1330 0 1 {name=l243 lab=NS}
 C {devices/lab_pin.sym} 1140 1300 0 0 {name=l244 lab=VSS}
-T {NMOS switches throughout, W 0.42 where speed allows: gate at VSS and both ends above it while off, so a held line loses charge by junction leakage only} 0 1360 0 0 0.2 0.2 {}
+T {NMOS switches throughout; only the line-side switch (W 2) and, through the resistor, the series switch (W 0.42) touch a held line, so the reference side is wide for speed; gate at VSS and both ends above it while off, so a held line loses charge by junction leakage only} 0 1360 0 0 0.2 0.2 {}
 T {bypass: the reference drives each line directly from END (about 40 us after EN) until HB falls (about 85 us), and after power-up until P2B falls (about 3 ms); see WIN below} 0 1460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 60 1550 0 0 {name=bps2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 60 1550 0 0 {name=bps2 W=8 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 80 1520 0 1 {name=l245 lab=PSB}
 C {devices/lab_pin.sym} 40 1550 0 0 {name=l246 lab=END}
 C {devices/lab_pin.sym} 80 1580 0 1 {name=l247 lab=PSR}
 C {devices/lab_pin.sym} 80 1550 0 1 {name=l248 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 280 1550 0 0 {name=bps W=1 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 280 1550 0 0 {name=bps W=2 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 300 1520 0 1 {name=l249 lab=PS}
 C {devices/lab_pin.sym} 260 1550 0 0 {name=l250 lab=WIN}
 C {devices/lab_pin.sym} 300 1580 0 1 {name=l251 lab=PSB}
 C {devices/lab_pin.sym} 300 1550 0 1 {name=l252 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 1550 0 0 {name=bpt2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 1550 0 0 {name=bpt2 W=8 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 740 1520 0 1 {name=l257 lab=PTB}
 C {devices/lab_pin.sym} 700 1550 0 0 {name=l258 lab=END}
 C {devices/lab_pin.sym} 740 1580 0 1 {name=l259 lab=PTR}
 C {devices/lab_pin.sym} 740 1550 0 1 {name=l260 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 940 1550 0 0 {name=bpt W=1 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 940 1550 0 0 {name=bpt W=2 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 960 1520 0 1 {name=l261 lab=PT}
 C {devices/lab_pin.sym} 920 1550 0 0 {name=l262 lab=WIN}
 C {devices/lab_pin.sym} 960 1580 0 1 {name=l263 lab=PTB}
 C {devices/lab_pin.sym} 960 1550 0 1 {name=l264 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1380 1550 0 0 {name=bns2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1380 1550 0 0 {name=bns2 W=8 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1400 1520 0 1 {name=l269 lab=NSB}
 C {devices/lab_pin.sym} 1360 1550 0 0 {name=l270 lab=END}
 C {devices/lab_pin.sym} 1400 1580 0 1 {name=l271 lab=NSR}
 C {devices/lab_pin.sym} 1400 1550 0 1 {name=l272 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 1550 0 0 {name=bns W=1 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 1550 0 0 {name=bns W=2 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1520 0 1 {name=l273 lab=NS}
 C {devices/lab_pin.sym} 1580 1550 0 0 {name=l274 lab=WIN}
 C {devices/lab_pin.sym} 1620 1580 0 1 {name=l275 lab=NSB}
@@ -307,7 +307,7 @@ C {devices/lab_pin.sym} 80 2020 0 1 {name=l309 lab=T}
 C {devices/lab_pin.sym} 40 2050 0 0 {name=l310 lab=ENB}
 C {devices/lab_pin.sym} 80 2080 0 1 {name=l311 lab=VSS}
 C {devices/lab_pin.sym} 80 2050 0 1 {name=l312 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 280 2050 0 0 {name=tc W=0.42 L=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 280 2050 0 0 {name=tc W=0.42 L=10 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 300 2080 0 1 {name=l313 lab=T}
 C {devices/lab_pin.sym} 260 2050 0 0 {name=l314 lab=PG}
 C {devices/lab_pin.sym} 300 2020 0 1 {name=l315 lab=VDD}
@@ -322,7 +322,7 @@ C {devices/lab_pin.sym} 740 2080 0 1 {name=l321 lab=LB}
 C {devices/lab_pin.sym} 700 2050 0 0 {name=l322 lab=T}
 C {devices/lab_pin.sym} 740 2020 0 1 {name=l323 lab=VDD}
 C {devices/lab_pin.sym} 740 2050 0 1 {name=l324 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 940 2050 0 0 {name=l1n W=8 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 940 2050 0 0 {name=l1n W=16 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 960 2020 0 1 {name=l325 lab=LB}
 C {devices/lab_pin.sym} 920 2050 0 0 {name=l326 lab=T}
 C {devices/lab_pin.sym} 960 2080 0 1 {name=l327 lab=VSS}
