@@ -322,7 +322,7 @@ C {devices/lab_pin.sym} 740 2080 0 1 {name=l321 lab=LB}
 C {devices/lab_pin.sym} 700 2050 0 0 {name=l322 lab=T}
 C {devices/lab_pin.sym} 740 2020 0 1 {name=l323 lab=VDD}
 C {devices/lab_pin.sym} 740 2050 0 1 {name=l324 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 940 2050 0 0 {name=l1n W=16 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 940 2050 0 0 {name=l1n W=16 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 960 2020 0 1 {name=l325 lab=LB}
 C {devices/lab_pin.sym} 920 2050 0 0 {name=l326 lab=T}
 C {devices/lab_pin.sym} 960 2080 0 1 {name=l327 lab=VSS}
