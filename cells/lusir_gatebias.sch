@@ -173,12 +173,12 @@ follower-shunt crossover well below GB's pole} 3020 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2920 600 0 0 {name=cf model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2920 570 0 1 {name=l_cf_c0 lab=F}
 C {devices/lab_pin.sym} 2920 630 0 1 {name=l_cf_c1 lab=VSS}
-T {VREF filter, corner near 2 kHz, bypassed at start-up like the bias lines; the R_B switch closes at SET, so GB has settled before it reaches IN} 100 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 120 800 2 1 {name=fv W=0.35 L=2000 model=res_high_po spiceprefix=X mult=1}
+T {VREF filter, 7.3 Mohm and 20 pF, corner near 1 kHz, because VREF reaches IN through GB and R_B at the full gain; bypassed at start-up like the bias lines; the R_B switch closes at SET, so GB has settled before it reaches IN} 100 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 120 800 2 1 {name=fv W=0.35 L=8000 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 120 770 0 1 {name=l3 lab=VREFD}
 C {devices/lab_pin.sym} 120 830 0 1 {name=l4 lab=VREF}
 C {devices/lab_pin.sym} 100 800 0 0 {name=l5 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 340 800 0 0 {name=cv W=60 L=10 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 340 800 0 0 {name=cv W=240 L=10 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 360 770 0 1 {name=l6 lab=VSS}
 C {devices/lab_pin.sym} 320 800 0 0 {name=l7 lab=VREF}
 C {devices/lab_pin.sym} 360 830 0 1 {name=l8 lab=VSS}
