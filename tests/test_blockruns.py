@@ -38,10 +38,10 @@ def test_printed_rejects_garbled_logs(log, message):
 
 def test_breakdown_groups_generators_by_block():
     blocks = blockruns.read_breakdown(CASES / "breakdown_small.txt")
-    assert blocks["core"] == pytest.approx(9e-14)
-    assert blocks["stage1"] == pytest.approx(4e-14)
-    assert blocks["bias"] == pytest.approx(1e-14)
-    assert blocks["source"] == pytest.approx(9e-14)
+    assert blocks["core"] == pytest.approx(9e-14, rel=1e-6, abs=0)
+    assert blocks["stage1"] == pytest.approx(4e-14, rel=1e-6, abs=0)
+    assert blocks["bias"] == pytest.approx(1e-14, rel=1e-6, abs=0)
+    assert blocks["source"] == pytest.approx(9e-14, rel=1e-6, abs=0)
     assert set(blocks) == {"core", "stage1", "bias", "source"}
 
 

@@ -34,7 +34,7 @@ def amplifier(temperature=300.0, r_gate=0.2, r_g=5.0, r_f=1e9, gamma=2 / 3, g_m=
 
 def test_thermal_density_of_the_input_device():
     assert model.thermal_density(0.04, 2 / 3, 300.0) == pytest.approx(
-        4 * K * 300 * (2 / 3) / 0.04, rel=1e-12)
+        4 * K * 300 * (2 / 3) / 0.04, rel=1e-12, abs=0)
 
 
 def test_noise_factor_worked_by_hand():
@@ -57,13 +57,13 @@ def test_string_noise_is_that_of_rg_parallel_rf():
 def test_sink_noise_is_referred_through_one_over_gm_plus_the_string():
     amp = amplifier(r_g=5.0, r_f=1e9, k_f=0.0, gamma=1e-12, sink=quiet(30e-12))
     referred = (30e-12) ** 2 * (1 / 0.04 + 5.0) ** 2
-    assert model.voltage_noise(1e5, amp) == pytest.approx(referred, rel=1e-6)
+    assert model.voltage_noise(1e5, amp) == pytest.approx(referred, rel=1e-6, abs=0)
 
 
 def test_gate_line_current_rises_with_source_resistance():
     amp = amplifier(gate_line=quiet(1e-12))
     share = model.noise_terms(1e5, 1e3, amp)["gate_line"]
-    assert share == pytest.approx((1e-12) ** 2 * 1e3 / (4 * K * 290), rel=1e-6)
+    assert share == pytest.approx((1e-12) ** 2 * 1e3 / (4 * K * 290), rel=1e-6, abs=0)
 
 
 def test_optimum_source_resistance_balances_both_sides():
@@ -80,7 +80,7 @@ def test_fit_recovers_gamma_and_flicker():
     density = np.sqrt(4 * K * 300 * gamma / g_m + k_f / freq)
     device = model.fit_input_device(freq, density, g_m, 1e-3, 20e-12, 300.0)
     assert device.gamma == pytest.approx(gamma, rel=0.01)
-    assert device.k_f == pytest.approx(k_f, rel=0.05)
+    assert device.k_f == pytest.approx(k_f, rel=0.05, abs=0)
     assert device.alpha == pytest.approx(1.0, abs=0.02)
 
 
