@@ -302,7 +302,7 @@ BIAS_BLOCKS = (
     "xgatebias IN VDD 0 PS PSC PG N2 ENB END SET HB FV FV VREF SG SG lusir_gatebias\n"
     "* wire loads as in lusir_amp\n"
     "cwps PS 0 80f\n"
-    "cwpc PSC 0 80f\n"
+    "cwpc PCG 0 80f\n"
     "cwpt PT 0 60f\n"
     "cwns NS 0 80f\n"
     "cwn2 N2 0 40f\n"
