@@ -18,6 +18,7 @@ from lusir.measure import integrated_noise, read_wrdata  # noqa: E402
 R_SOURCE = 50.0
 F_NOISE = 100e3
 BAND = (10e3, 500e3)
+LINES_S_ERROR = 5e-3            # S in the lines run against the amplifier's operating point
 THD_LIMIT_DB = -60.0
 THD_LEVEL = 0.4                 # 0.8 V peak-to-peak
 STAGE2_WINDOW = 3               # last periods of the stage-2 run that are fitted
@@ -84,7 +85,8 @@ def transistor_output_noise(corner, gain, temperature):
 
 def core_run(corner, op, fixture, temperature):
     log = runs.run_deck(corner, "core", runs.core_deck(corner, op))
-    drain_current = runs.printed(log, ["core46_id"], "core")["core46_id"]
+    currents = runs.printed(log, [f"core{gain}_id" for gain in runs.RANGES], "core")
+    drain_current = {gain: currents[f"core{gain}_id"] for gain in runs.RANGES}
     folder = corner.folder
 
     freq, (gm, admittance) = runs.read_phasors(folder / "core_input60.txt", "gm", "yin")
@@ -112,15 +114,26 @@ def core_run(corner, op, fixture, temperature):
     return device, strings, curves, drain_current
 
 
-def lines_run(corner, op):
-    log = runs.run_deck(corner, "lines", runs.lines_deck(corner, op))
-    currents = runs.printed(log, ["lines_id1", "lines_ix", "lines_is", "lines_iin"], "lines")
-    noise = {}
-    for name in ("sink", "top", "gate"):
-        freq, data = read_wrdata(corner.folder / f"lines_{name}.txt", scale="frequency",
-                                 columns=[f"i_{name}"])
-        noise[name] = model.CurrentNoise(freq, data[f"i_{name}"])
-    return noise, currents
+def lines_run(corner, op, device, drain_current, strings):
+    deck = runs.lines_deck(corner, op, device, drain_current, strings)
+    log = runs.run_deck(corner, "lines", deck)
+    names = [f"lines{gain}_{name}" for gain in runs.RANGES for name in ("ix", "ds")]
+    values = runs.printed(log, names + ["lines_rbias"], "lines")
+    for gain in runs.RANGES:
+        if abs(values[f"lines{gain}_ds"]) > LINES_S_ERROR:
+            raise ValueError(f"lines: S sits {values[f'lines{gain}_ds'] * 1e3:.3g} mV from the "
+                             f"amplifier's operating point in the {gain} dB range")
+    if not values["lines_rbias"] > 0:
+        raise ValueError(f"lines: R_B reads {values['lines_rbias']:.4g} ohm")
+
+    stage1 = {}
+    for gain in runs.RANGES:
+        freq, data = read_wrdata(corner.folder / f"lines_stage1_{gain}.txt", scale="frequency",
+                                 columns=["e_stage1"])
+        stage1[gain] = model.NoiseSpectrum(freq, data["e_stage1"])
+    freq, data = read_wrdata(corner.folder / "lines_gate.txt", scale="frequency",
+                             columns=["i_gate"])
+    return stage1, model.NoiseSpectrum(freq, data["i_gate"]), values
 
 
 def loop_run(corner):
@@ -133,7 +146,7 @@ def loop_run(corner):
 
 
 def stage2_run(corner, op, strings, device, drain_current):
-    runs.run_deck(corner, "fold", runs.fold_deck(corner, op, drain_current, device.g_ds))
+    runs.run_deck(corner, "fold", runs.fold_deck(corner, op, drain_current[46], device.g_ds))
     _, (stage1,) = runs.read_phasors(corner.folder / "fold46.txt", "y1")
     sweep, fold = read_wrdata(corner.folder / "fold_dc46.txt", scale="v-sweep", columns=["i_fold"])
     drive = model.fit_drive(sweep - op[46]["x"], fold["i_fold"])
@@ -166,15 +179,15 @@ def main():
 
     op, fixture = amplifier_run(corner)
     device, strings, curves, drain_current = core_run(corner, op, fixture, temperature)
-    noise, currents = lines_run(corner, op)
+    stage1, gate_line, lines = lines_run(corner, op, device, drain_current, strings)
     loops = loop_run(corner)
     stages, residuals = stage2_run(corner, op, strings, device, drain_current)
 
     amplifiers = {
         gain: model.Amplifier(
             temperature=temperature, device=device, string=strings[gain], loop=loops[gain][0],
-            r_gate=fixture["rg"], c_couple=fixture["ccouple"], sink=noise["sink"],
-            top=noise["top"], gate_line=noise["gate"],
+            r_gate=fixture["rg"], c_couple=fixture["ccouple"], r_bias=lines["lines_rbias"],
+            stage1=stage1[gain], gate_line=gate_line,
         )
         for gain in runs.RANGES
     }
@@ -214,12 +227,11 @@ def main():
         "rf46_ohm": strings[46].r_f,
         "rf60_ohm": strings[60].r_f,
         "rgate_ohm": fixture["rg"],
-        "sink_pa": math.sqrt(noise["sink"].squared(F_NOISE)) * 1e12,
-        "top_pa": math.sqrt(noise["top"].squared(F_NOISE)) * 1e12,
-        "gate_line_pa": math.sqrt(noise["gate"].squared(F_NOISE)) * 1e12,
+        "gate_line_pa": math.sqrt(gate_line.squared(F_NOISE)) * 1e12,
+        "rbias_kohm": lines["lines_rbias"] / 1e3,
         "rs_opt_ohm": model.optimum_source_resistance(F_NOISE, amplifiers[60]),
-        "lines_id1_ma": currents["lines_id1"] * 1e3,
-        "lines_ix_ua": currents["lines_ix"] * 1e6,
+        "lines_ix_ua": lines["lines60_ix"] * 1e6,
+        "lines_s_mv": lines["lines60_ds"] * 1e3,
     }
     for name, value in terms.items():
         figures[f"f_{name}"] = float(value)

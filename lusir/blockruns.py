@@ -292,7 +292,7 @@ def core_deck(corner, op):
     )
 
 
-# Bias lines: lusir_bias, lusir_gatebias and stage 1 with S, D1, X and IN held
+# Stage 1 and its bias lines, loaded as the loop loads them
 
 BIAS_BLOCKS = (
     "ibias 0 IBIAS 10u\n"
@@ -310,41 +310,88 @@ BIAS_BLOCKS = (
     "cwvref VREF 0 40f\n"
 )
 
+# M1 as its small-signal model and the string with OUT held, both noiseless
+# because the model carries their noise itself. S and D1 must not be held. The
+# S source and the sink share their reference and only the difference of their
+# noise flows in the string, which dominates below CAP's corner. The cascode's
+# noise and its gate's reach M1 through g_ds.
+LOOP_LOADS = (
+    "vgate G 0 dc {vg0} ac 0\n"
+    "gm1 S D1 S G {gm}\n"
+    "gds1 S D1 S D1 {gds}\n"
+    "grg S CAPN S CAPN {1/rgt}\n"
+    "ccap CAPN 0 {ccap}\n"
+    "grf S OUTH S OUTH {1/rf}\n"
+    "vouth OUTH 0 dc {vout0}\n"
+)
+LOOP_PARAMS = ("vg0", "gm", "gds", "rgt", "ccap", "rf", "vout0")
 
-def lines_deck(corner, op):
-    point = op[60]
-    body = [
-        "op",
-        "let lines_id1 = -i(vd)",
-        "let lines_ix = i(vx)",
-        "let lines_is = i(vs)",
-        "let lines_iin = i(vi)",
-        "print lines_id1 lines_ix lines_is lines_iin",
-    ]
-    # D1 and X together, so the cascode's own noise cancels as it does in the loop
-    outputs = (("sink", "v(sense_d,sense_x)"), ("top", "v(sense_s)"), ("gate", "v(sense_in)"))
-    for name, output in outputs:
+
+def linear_gate(point, drain_current, device):
+    """Gate voltage at which the small-signal M1 carries its drain current at the operating point."""
+    if device.g_m <= 0:
+        raise ValueError(f"M1 needs a positive g_m, got {device.g_m!r}")
+    return point["s"] - (drain_current - device.g_ds * (point["s"] - point["d1"])) / device.g_m
+
+
+def loop_values(point, drain_current, device, string):
+    return {
+        "vg0": linear_gate(point, drain_current, device),
+        "gm": device.g_m,
+        "gds": device.g_ds,
+        "rgt": string.r_g_total,
+        "ccap": string.c_cap,
+        "rf": string.r_f,
+        "vout0": point["out"],
+    }
+
+
+def lines_deck(corner, op, device, drain_current, strings):
+    body = []
+    for gain in RANGES:
+        point = op[gain]
+        values = dict(loop_values(point, drain_current[gain], device, strings[gain]),
+                      vin0=point["in"], vx0=point["x"])
+        body += [f"alterparam {name} = {value:.9g}" for name, value in values.items()]
         body += [
-            f"noise {output} vip {SPECTRUM}",
+            "reset",
+            "op",
+            f"let lines{gain}_ix = i(vx)",
+            f"let lines{gain}_ds = v(s) - {point['s']:.9g}",
+            f"print lines{gain}_ix lines{gain}_ds",
+
+            # X's current referred to M1's gate
+            f"noise v(sense_x) vgate {SPECTRUM}",
             SPECTRUM_PLOT,
-            f"let i_{name} = onoise_spectrum",
-            f"wrdata lines_{name}.txt i_{name}",
+            "let e_stage1 = inoise_spectrum",
+            f"wrdata lines_stage1_{gain}.txt e_stage1",
             "setplot const",
         ]
+
+    # current into IN with IN held, and the gate bias's resistance at IN
+    body += [
+        f"noise v(sense_in) vip {SPECTRUM}",
+        SPECTRUM_PLOT,
+        "let i_gate = onoise_spectrum",
+        "wrdata lines_gate.txt i_gate",
+        "setplot const",
+        "alter vip ac = 1",
+        f"ac lin 1 {F_SIGNAL:.6g} {F_SIGNAL:.6g}",
+        "let lines_rbias = -1/real(i(vi))",
+        "print lines_rbias",
+    ]
     return (
-        _head(corner, "LUSIR model: bias lines with stage 1")
+        _head(corner, "LUSIR model: stage 1 and the bias lines into M1 and the string")
+        + ".param " + " ".join(f"{name}=1" for name in LOOP_PARAMS + ("vin0", "vx0")) + "\n"
         + "vdd VDD 0 {vdd}\n"
         + BIAS_BLOCKS
         + "xstage1 S D1 X VDD 0 PS PCG PT NS ENI ENB lusir_stage1\n"
         + "cwx X 0 60f\n"
-        + f"vs S SP 0\nvsp SP 0 dc {point['s']:.9g}\n"
-        + f"vd D1 DP 0\nvdp DP 0 dc {point['d1']:.9g}\n"
-        + f"vx X XP 0\nvxp XP 0 dc {point['x']:.9g}\n"
-        + f"vi IN IP 0\nvip IP 0 dc {point['in']:.9g} ac 1\n"
-        + "hs SENSE_S 0 vs 1\n"
-        + "hd SENSE_D 0 vd 1\n"
-        + "hx SENSE_X 0 vx -1\n"
+        + "vx X XP 0\nvxp XP 0 dc {vx0}\n"
+        + "hx SENSE_X 0 vx 1\n"
+        + "vi IN IP 0\nvip IP 0 dc {vin0} ac 0\n"
         + "hi SENSE_IN 0 vi 1\n"
+        + LOOP_LOADS
         + _control("\n".join(body) + "\n")
     )
 

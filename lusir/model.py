@@ -103,12 +103,6 @@ def string_noise_resistance(f, string):
     return string.r_g_total * np.abs(z_f / total) ** 2 + string.r_f * np.abs(z_g / total) ** 2
 
 
-def source_side_impedance(f, string):
-    """Z_G parallel Z_F, the impedance that M1's source sees into the string."""
-    z_g, z_f = string_impedances(f, string)
-    return z_g * z_f / (z_g + z_f)
-
-
 # Loop
 
 @dataclass
@@ -225,15 +219,15 @@ def bandwidth(string, loop, f_reference=100e3, f_max=1e9):
 # Noise at the input
 
 @dataclass
-class CurrentNoise:
-    """A measured current-noise density, interpolated in log-log."""
+class NoiseSpectrum:
+    """A measured noise density, interpolated in log-log."""
     freq: np.ndarray
-    density: np.ndarray     # A/sqrt(Hz)
+    density: np.ndarray     # V/sqrt(Hz) or A/sqrt(Hz)
 
     def squared(self, f):
         f = np.asarray(f, dtype=float)
         if np.any(f < self.freq[0] * (1 - 1e-9)) or np.any(f > self.freq[-1] * (1 + 1e-9)):
-            raise ValueError("frequency outside the measured current noise")
+            raise ValueError("frequency outside the measured noise spectrum")
         return np.exp(np.interp(np.log(f), np.log(self.freq), np.log(self.density**2)))
 
 
@@ -245,18 +239,16 @@ class Amplifier:
     loop: Loop
     r_gate: float               # r_g, M1's poly gate resistance
     c_couple: float             # the input coupling capacitor
-    sink: CurrentNoise          # current that M1 must carry for stage 1's sink and X source
-    top: CurrentNoise           # current into S from stage 1's source
-    gate_line: CurrentNoise     # current into IN from the gate bias
+    r_bias: float               # R_B, from IN to the gate bias
+    stage1: NoiseSpectrum       # stage 1 and its bias lines, referred to M1's gate
+    gate_line: NoiseSpectrum    # current into IN from the gate bias
 
 
 def voltage_noise_terms(f, amp):
-    """The parts of e_n^2 at the gate: M1, stage 1's sink and its source into S."""
-    z_p = source_side_impedance(f, amp.string)
+    """The parts of e_n^2 at the gate: M1, and stage 1 with its bias lines."""
     return {
         "m1": en_squared(f, amp.device, amp.temperature),
-        "sink": amp.sink.squared(f) * np.abs(1 / amp.device.g_m + z_p) ** 2,
-        "top": amp.top.squared(f) * np.abs(z_p) ** 2,
+        "stage1": amp.stage1.squared(f),
     }
 
 
@@ -275,18 +267,25 @@ def noise_terms(f, r_s, amp):
     source = 4 * BOLTZMANN * T0 * r_s
     hot = 4 * BOLTZMANN * amp.temperature
     e_n2 = voltage_noise(f, amp)
-    z_s = np.abs(source_impedance(f, r_s, amp))
+    impedance = source_impedance(f, r_s, amp)
+    z_s = np.abs(impedance)
     omega = 2 * np.pi * np.asarray(f, dtype=float)
     return {
         "gate_and_string": hot * (amp.r_gate + string_noise_resistance(f, amp.string)) / source,
         "voltage": e_n2 / source,
         "input_capacitance": e_n2 * (omega * amp.device.c_in * z_s) ** 2 / source,
+        "gate_bias": e_n2 * (np.abs(1 + impedance / amp.r_bias) ** 2 - 1) / source,
         "gate_line": amp.gate_line.squared(f) * z_s**2 / source,
     }
 
 
 def noise_factor(f, r_s, amp):
-    """F = 1 + (r_g + R_G)/R_s + e_n^2/(4kT R_s) + e_n^2 (2 pi f C_in)^2 R_s/(4kT) + i_n^2 R_s/(4kT)."""
+    """F = 1 + (r_g + R_G)/R_s + e_n^2/(4kT R_s) + e_n^2 (2 pi f C_in)^2 R_s/(4kT)
+    + e_n^2 (|1 + Z_s/R_B|^2 - 1)/(4kT R_s) + i_n^2 R_s/(4kT).
+
+    The R_B term is the divider that R_B makes with the coupling capacitor,
+    which matters only below about 100 Hz.
+    """
     return 1 + sum(noise_terms(f, r_s, amp).values())
 
 

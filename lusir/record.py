@@ -7,6 +7,8 @@ import numpy as np
 
 from lusir import model
 
+NOISE = ("stage1", "gate_line")
+
 
 def _pairs(values):
     return [[float(v.real), float(v.imag)] for v in values]
@@ -34,9 +36,10 @@ def save(path, corner, temperature, amplifiers, stages, curves, figures):
             "loop": vars(amp.loop),
             "r_gate": amp.r_gate,
             "c_couple": amp.c_couple,
+            "r_bias": amp.r_bias,
             "noise": {name: {"freq": getattr(amp, name).freq.tolist(),
                              "density": getattr(amp, name).density.tolist()}
-                      for name in ("sink", "top", "gate_line")},
+                      for name in NOISE},
             "stage": {"coefficients": stage.coefficients.tolist(), "swing": stage.swing,
                       "freq": stage.freq.tolist(), "gain": _pairs(stage.gain),
                       "y_xx": _pairs(stage.y_xx), "y_xy": _pairs(stage.y_xy),
@@ -59,15 +62,16 @@ def load(path):
     try:
         ranges = {}
         for gain, part in record["ranges"].items():
-            noise = {name: model.CurrentNoise(np.asarray(value["freq"]), np.asarray(value["density"]))
-                     for name, value in part["noise"].items()}
+            noise = {name: model.NoiseSpectrum(np.asarray(part["noise"][name]["freq"]),
+                                               np.asarray(part["noise"][name]["density"]))
+                     for name in NOISE}
             amp = model.Amplifier(
                 temperature=record["temperature"],
                 device=model.InputDevice(**part["device"]),
                 string=model.String(**part["string"]),
                 loop=model.Loop(**part["loop"]),
-                r_gate=part["r_gate"], c_couple=part["c_couple"],
-                sink=noise["sink"], top=noise["top"], gate_line=noise["gate_line"],
+                r_gate=part["r_gate"], c_couple=part["c_couple"], r_bias=part["r_bias"],
+                stage1=noise["stage1"], gate_line=noise["gate_line"],
             )
             stage = part["stage"]
             stage = model.OutputStage(np.asarray(stage["coefficients"]), stage["swing"],

@@ -6,7 +6,9 @@ from pathlib import Path
 
 import pytest
 
-from lusir import blockruns
+from lusir import blockruns, model
+
+K = model.BOLTZMANN
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "model"
@@ -101,3 +103,66 @@ def test_run_deck_returns_the_log(tmp_path):
     deck = "divider\nr1 a b 1k\nr2 b 0 1k\nv1 a 0 dc 1\n.control\nset num_threads=1\nop\nlet half = v(b)\nprint half\n.endc\n.end\n"
     log = blockruns.run_deck(corner(tmp_path), "divider", deck)
     assert math.isclose(blockruns.printed(log, ["half"], "divider")["half"], 0.5, rel_tol=1e-9)
+
+
+# Stage 1's noise referred through M1 and the string
+
+DEVICE = model.InputDevice(g_m=0.04, g_ds=0.003, c_in=20e-12, gamma=0.7, k_f=1e-15, alpha=1.0)
+STRING = model.String(r_g=6.0, r_series=0.1, c_cap=10e-6, r_f=600.0)
+POINT = {"s": 0.9, "d1": 0.6, "x": 0.6, "out": 0.92, "in": 0.5}
+
+
+def test_linear_gate_carries_the_drain_current():
+    # 2.5 mA less 3 mS across 0.3 V leaves 1.6 mA for g_m, 40 mV below S
+    assert blockruns.linear_gate(POINT, 2.5e-3, DEVICE) == pytest.approx(0.86, abs=1e-12)
+
+
+def test_linear_gate_rejects_a_dead_device():
+    dead = model.InputDevice(g_m=0.0, g_ds=0.003, c_in=20e-12, gamma=0.7, k_f=1e-15, alpha=1.0)
+    with pytest.raises(ValueError, match="positive g_m"):
+        blockruns.linear_gate(POINT, 2.5e-3, dead)
+
+
+def referred(tmp_path, noise_resistor, frequency):
+    """Gate-referred noise of one 100 kohm resistor with the loop's loads, X held and
+    tied to D1 as an ideal cascode would tie it."""
+    values = dict(blockruns.loop_values(POINT, 2.5e-3, DEVICE, STRING), vx0=POINT["x"])
+    deck = (
+        "loop loads\n"
+        ".temp 27\n"
+        + ".param " + " ".join(f"{name}={value:.12g}" for name, value in values.items()) + "\n"
+        + blockruns.LOOP_LOADS
+        + "itop 0 S dc 2.5m\n"
+        "vlink D1 X 0\n"
+        "vx X XP 0\nvxp XP 0 dc {vx0}\n"
+        "hx SENSE_X 0 vx 1\n"
+        f"rnoise {noise_resistor} 100k\n"
+        ".control\nset num_threads=1\n"
+        # two points, so the density plot is the one before the integrated plot
+        f"noise v(sense_x) vgate lin 2 {frequency} {1.001 * frequency}\n"
+        f"{blockruns.SPECTRUM_PLOT}\n"
+        "let referred = inoise_spectrum[0]\nprint referred\n.endc\n.end\n"
+    )
+    log = blockruns.run_deck(corner(tmp_path), "loads", deck)
+    return blockruns.printed(log, ["referred"], "loads")["referred"]
+
+
+@pytest.mark.parametrize("frequency", [1e3, 1e5])
+def test_loop_loads_refer_each_current_as_the_loop_does(tmp_path, frequency):
+    g_m, g_ds = DEVICE.g_m, DEVICE.g_ds
+    current = math.sqrt(4 * K * 300.15 / 100e3)
+    z_g = STRING.r_g_total + 1 / (2j * math.pi * frequency * STRING.c_cap)
+
+    # across M1's channel: 1/g_m alone, whatever the string
+    assert referred(tmp_path, "S D1", frequency) == pytest.approx(current / g_m, rel=1e-3, abs=0)
+
+    # into S: the string with the resistor beside it, and g_ds
+    z_s = 1 / (1 / z_g + 1 / STRING.r_f + 1 / 100e3)
+    assert referred(tmp_path, "S 0", frequency) == pytest.approx(
+        current * abs(z_s) * (1 + g_ds / g_m), rel=1e-3, abs=0)
+
+    # into D1: what M1 must carry, through 1/g_m and the string
+    z_s = 1 / (1 / z_g + 1 / STRING.r_f)
+    assert referred(tmp_path, "D1 0", frequency) == pytest.approx(
+        current * abs(1 / g_m + z_s * (1 + g_ds / g_m)), rel=1e-3, abs=0)
+

@@ -10,7 +10,7 @@ K = model.BOLTZMANN
 
 def quiet(level=1e-30):
     freq = np.array([1.0, 1e9])
-    return model.CurrentNoise(freq, np.full(2, level))
+    return model.NoiseSpectrum(freq, np.full(2, level))
 
 
 def flat_loop(t0):
@@ -20,12 +20,12 @@ def flat_loop(t0):
 
 
 def amplifier(temperature=300.0, r_gate=0.2, r_g=5.0, r_f=1e9, gamma=2 / 3, g_m=0.04,
-              c_in=20e-12, k_f=0.0, sink=None, gate_line=None):
+              c_in=20e-12, k_f=0.0, stage1=None, gate_line=None, c_couple=1e3, r_bias=1e15):
     device = model.InputDevice(g_m=g_m, g_ds=0.0, c_in=c_in, gamma=gamma, k_f=k_f, alpha=1.0)
     string = model.String(r_g=r_g, r_series=0.0, c_cap=1e9, r_f=r_f)
     return model.Amplifier(
         temperature=temperature, device=device, string=string, loop=flat_loop(1e6),
-        r_gate=r_gate, c_couple=1e3, sink=sink or quiet(), top=quiet(),
+        r_gate=r_gate, c_couple=c_couple, r_bias=r_bias, stage1=stage1 or quiet(),
         gate_line=gate_line or quiet(),
     )
 
@@ -54,10 +54,33 @@ def test_string_noise_is_that_of_rg_parallel_rf():
         5 * 995 / 1000, rel=1e-6)
 
 
-def test_sink_noise_is_referred_through_one_over_gm_plus_the_string():
-    amp = amplifier(r_g=5.0, r_f=1e9, k_f=0.0, gamma=1e-12, sink=quiet(30e-12))
-    referred = (30e-12) ** 2 * (1 / 0.04 + 5.0) ** 2
-    assert model.voltage_noise(1e5, amp) == pytest.approx(referred, rel=1e-6, abs=0)
+def test_stage1_noise_adds_to_the_gate_voltage_noise():
+    # M1 silent: e_n^2 is stage 1's 0.7 nV/rtHz alone, and F - 1 its share of 4kT0 50 ohm
+    amp = amplifier(gamma=1e-12, stage1=quiet(0.7e-9))
+    assert model.voltage_noise(1e5, amp) == pytest.approx(0.49e-18, rel=1e-6, abs=0)
+    assert model.noise_terms(1e5, 50.0, amp)["voltage"] == pytest.approx(
+        0.49e-18 / (4 * K * 290 * 50), rel=1e-6)
+
+
+def test_stage1_noise_is_interpolated_in_log_log():
+    # 10 nV at 1 kHz and 1 nV at 100 kHz, so 1/f in power: 10 kHz reads 10 nV^2
+    stage1 = model.NoiseSpectrum(np.array([1e3, 1e5]), np.array([10e-9, 1e-9]))
+    assert stage1.squared(1e4) == pytest.approx(10e-18, rel=1e-9, abs=0)
+    with pytest.raises(ValueError, match="outside"):
+        stage1.squared(2e5)
+
+
+def test_gate_bias_divider_at_10_hz():
+    # 50 ohm and 1 uF against 40 kohm: |1 + Z_s/R_B|^2 - 1 = 0.1608 at 10 Hz
+    amp = amplifier(gamma=1e-12, stage1=quiet(1e-9), c_couple=1e-6, r_bias=40e3)
+    z_s = 50 + 1 / (2j * math.pi * 10 * 1e-6)
+    factor = abs(1 + z_s / 40e3) ** 2 - 1
+    assert factor == pytest.approx(0.1608, abs=1e-4)
+    share = model.noise_terms(10.0, 50.0, amp)["gate_bias"]
+    assert share == pytest.approx(factor * 1e-18 / (4 * K * 290 * 50), rel=1e-6)
+    # at 100 kHz only R_s/R_B is left, twice over
+    assert model.noise_terms(1e5, 50.0, amp)["gate_bias"] == pytest.approx(
+        2 * 50 / 40e3 * 1e-18 / (4 * K * 290 * 50), rel=2e-3)
 
 
 def test_gate_line_current_rises_with_source_resistance():
