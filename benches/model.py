@@ -18,6 +18,7 @@ from lusir.measure import integrated_noise, read_wrdata  # noqa: E402
 R_SOURCE = 50.0
 F_NOISE = 100e3
 BAND = (10e3, 500e3)
+BAND_EDGES = {"10k": 10e3, "500k": 500e3}
 LINES_S_ERROR = 5e-3            # S in the lines run against the amplifier's operating point
 THD_LIMIT_DB = -60.0
 THD_LEVEL = 0.4                 # 0.8 V peak-to-peak
@@ -58,19 +59,28 @@ def transistor_budget(corner, gain):
     return {block: math.sqrt(power) / gain for block, power in blocks.items()}
 
 
-def transistor_noise_figure(corner, fixture, temperature):
-    """NF at 100 kHz from 50 ohm at 290 K, as the noise bench takes it, the source's
-    share and the gain from IN to OUT."""
-    freq, data = read_wrdata(corner.folder / "noise_point.txt", scale="frequency",
+def transistor_noise_figures(corner, fixture, temperature, record):
+    """NF from 50 ohm at 290 K at each point of a noise record, as the noise bench
+    takes it, with the source's share and the gain from IN to OUT."""
+    freq, data = read_wrdata(corner.folder / record, scale="frequency",
                              columns=["inoise_spectrum", "onoise_spectrum", "source_out"])
-    if abs(freq[0] - F_NOISE) > 1e-3:
-        raise ValueError(f"noise_point.txt: first point at {freq[0]} Hz, expected {F_NOISE}")
-    gain = data["onoise_spectrum"][0] / data["inoise_spectrum"][0]
-    source_in = data["source_out"][0] / gain
+    gain = data["onoise_spectrum"] / data["inoise_spectrum"]
+    source_in = data["source_out"] / gain
     share = source_in**2 / (4 * model.BOLTZMANN * temperature * fixture["rs"])
-    amplifier = data["inoise_spectrum"][0] ** 2 - source_in**2
+    amplifier = data["inoise_spectrum"] ** 2 - source_in**2
     source_290 = 4 * model.BOLTZMANN * model.T0 * fixture["rs"]
-    return 10 * math.log10((amplifier + source_290) / source_290), share, gain
+    return freq, 10 * np.log10((amplifier + source_290) / source_290), share, gain
+
+
+def transistor_noise_figure(corner, fixture, temperature, record="noise_point.txt",
+                            frequency=F_NOISE):
+    """NF, the source's share and the gain at one point of a noise record."""
+    freq, nf, share, gain = transistor_noise_figures(corner, fixture, temperature, record)
+    match = np.nonzero(np.abs(freq / frequency - 1) < 1e-6)[0]
+    if match.size == 0:
+        raise ValueError(f"{record}: no point at {frequency:.6g} Hz")
+    at = match[0]
+    return float(nf[at]), float(share[at]), float(gain[at])
 
 
 def transistor_output_noise(corner, gain, temperature):
@@ -198,6 +208,15 @@ def main():
     terms = model.noise_terms(F_NOISE, R_SOURCE, amplifiers[60])
     budget = transistor_budget(corner, gain60)
 
+    # NF over the band
+    band, nf_band, _, _ = transistor_noise_figures(corner, fixture, temperature, "noise_band.txt")
+    band_error = model.noise_figure_db(band, R_SOURCE, amplifiers[60]) - nf_band
+    edges = {}
+    for name, frequency in BAND_EDGES.items():
+        edges[name] = (float(model.noise_figure_db(frequency, R_SOURCE, amplifiers[60])),
+                       transistor_noise_figure(corner, fixture, temperature, "noise_band.txt",
+                                               frequency)[0])
+
     # Dynamic range in the 46 dB range
     amp46 = amplifiers[46]
     noise_model = model.output_noise_rms(amp46, R_SOURCE, *BAND)
@@ -211,6 +230,11 @@ def main():
         "nf_error_db": abs(nf_model - nf_transistor),
         "nf_model_db": nf_model,
         "nf_transistor_db": nf_transistor,
+        "nf10k_model_db": edges["10k"][0],
+        "nf10k_transistor_db": edges["10k"][1],
+        "nf500k_model_db": edges["500k"][0],
+        "nf500k_transistor_db": edges["500k"][1],
+        "nf_band_error_db": float(np.max(np.abs(band_error))),
         "source_share": source_share,
         "vpp46_max": 2 * largest,
         "vpp46_max_at_swing": float(at_swing),

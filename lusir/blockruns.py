@@ -14,6 +14,7 @@ from lusir.measure import noise_generators, read_raw_point, read_wrdata
 RANGES = {46: 0, 60: 1}
 F_SIGNAL = 100e3
 SPECTRUM = "dec 10 10 10meg"
+BAND = "lin 50 10k 500k"
 SWEEP = "dec 10 10 1g"
 HARMONIC_SWEEP = "lin 6 100k 600k"
 
@@ -149,6 +150,13 @@ def amp_deck(corner):
         "wrdata noise_point.txt inoise_spectrum onoise_spectrum source_out",
         "set filetype=ascii",
         "write breakdown.raw",
+        "setplot const",
+
+        # the signal band, in steps of 10 kHz
+        f"noise v(out) vsrc {BAND} 1",
+        SPECTRUM_PLOT,
+        "let source_out = onoise_rsource",
+        "wrdata noise_band.txt inoise_spectrum onoise_spectrum source_out",
         "setplot const",
     ])
     fixture = "\n".join([

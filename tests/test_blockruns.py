@@ -166,3 +166,28 @@ def test_loop_loads_refer_each_current_as_the_loop_does(tmp_path, frequency):
     assert referred(tmp_path, "D1 0", frequency) == pytest.approx(
         current * abs(1 / g_m + z_s * (1 + g_ds / g_m)), rel=1e-3, abs=0)
 
+
+# The signal band
+
+def test_transistor_noise_figure_at_the_band_edges(tmp_path):
+    shutil.copy(CASES / "noise_band.txt", tmp_path / "noise_band.txt")
+    nf10k, share, _ = bench.transistor_noise_figure(corner(tmp_path), {"rs": 50.0}, 300.15,
+                                                    "noise_band.txt", 10e3)
+    nf500k, _, _ = bench.transistor_noise_figure(corner(tmp_path), {"rs": 50.0}, 300.15,
+                                                 "noise_band.txt", 500e3)
+    assert nf10k == pytest.approx(7.631, abs=0.002)
+    assert nf500k == pytest.approx(3.166, abs=0.002)
+    assert share == pytest.approx(1.0, abs=1e-3)
+
+
+def test_transistor_noise_figure_needs_the_point(tmp_path):
+    shutil.copy(CASES / "noise_band.txt", tmp_path / "noise_band.txt")
+    with pytest.raises(ValueError, match="no point at 505000"):
+        bench.transistor_noise_figure(corner(tmp_path), {"rs": 50.0}, 300.15, "noise_band.txt",
+                                      505e3)
+
+
+def test_transistor_noise_figure_rejects_a_garbled_band(tmp_path):
+    shutil.copy(CASES / "noise_band_garbled.txt", tmp_path / "noise_band.txt")
+    with pytest.raises(ValueError, match="line 20"):
+        bench.transistor_noise_figures(corner(tmp_path), {"rs": 50.0}, 300.15, "noise_band.txt")
