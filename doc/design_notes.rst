@@ -530,9 +530,10 @@ at the 0.6 V that the stage-2 run reaches.
 Recovery after EN and power-up settling
 ---------------------------------------
 
-The datasheet benches (``make datasheet-runs``, which writes
-``doc/datasheet_runs.rst``) time OUT's return to within 10 mV of its
-operating point. After 200 us with EN low and CAP charged, recovery takes
+This entry describes the circuit before the bias rework below. The datasheet
+benches (``make datasheet-runs``, which writes ``doc/datasheet_runs.rst``)
+timed OUT's return to within 10 mV of its operating point. After 200 us with
+EN low and CAP charged, recovery takes
 568 to 786 us in the 46 dB range and 760 to 1340 us in the 60 dB range, worst
 at ss_hot, against an estimate of about 0.5 ms from the output stage alone.
 OUT swings between 0.01 V and 1.8 V on the way.
@@ -573,7 +574,8 @@ R_B's own current noise gives 0.25 of F - 1 and the gate bias's voltage
 noise, which reaches IN through R_B, gives 0.48 more. The input capacitance
 term is negligible there.
 
-Below about 50 kHz the bias lines set the input noise. At 50 ohm the NF is
+Before the bias rework below, the bias lines set the input noise below about
+50 kHz. At 50 ohm the NF was
 40.8 dB at 1 kHz and 21.2 dB at 10 kHz against 4.61 dB at 100 kHz. lusir_bias
 carries 99.8% and 96% of the noise power there, from the flicker noise of
 the reference diode r0 and mirror l1 and the thermal noise of the gate-line
@@ -589,80 +591,116 @@ reads it after each ``.noise``.
 Bias lines held through EN low and bypassed at start-up
 -------------------------------------------------------
 
-The landed design had an NF of 21 dB at 10 kHz at tt, where the reference
-devices' flicker reached the sink through filters near 1.7 kHz (NS) and 3.8 kHz
-(PT), and OUT took 0.57 to 1.34 ms to recover after EN rose, because every line
-was clamped to its rail while EN was low and the S source came back before
-the NS line. Both are mended in one rework of lusir_bias.
+Before this rework the NF at tt was 21 dB at 10 kHz, because the reference
+devices' flicker reached the sink through filters near 1.7 kHz (NS) and
+3.8 kHz (PT), and OUT took 0.57 to 1.34 ms to return after EN rose, because
+every line was clamped to its rail while EN was low and the S source came
+back before the NS line. Both are mended in one rework of lusir_bias, with
+small changes in stage 1, stage 2 and the gate bias.
 
-The filter resistors are now much longer (PS 2.4 Mohm, PT 9.6 Mohm, NS
-2.6 Mohm of res_high_po, with the capacitors unchanged), which puts the
-corners between about 50 and 330 Hz. At tt the noise figure is 7.44 dB at
-10 kHz, 3.63 dB at 100 kHz and 3.03 dB at 500 kHz, against 21.2, 4.61 and
-3.12 dB before, and the bias block's generators sum to 0.79 of F - 1 at 10 kHz
-(``.noise`` of the schematic netlists at tt, one point per summary, shares
-summed over the top-level generators of xbias). The NS and PT resistors take
-0.34 and 0.24 of that, and the reference diode 0.07.
+The filter resistors are much longer (PS 2.4 Mohm, PT 9.6 Mohm, NS 2.6 Mohm
+of res_high_po, the capacitors unchanged), which puts the corners between
+about 50 and 330 Hz. The bias block's generators then sum to 0.77 to 1.23 of
+F - 1 at 10 kHz over the corners (0.94 at tt), mostly the NS and PT
+resistors, and the NF at 10 kHz is 7.0 to 8.3 dB (``signoff sim
+signoff/lusir.toml noise --corner C --schematic`` at commit c40c649).
 
-Lines that slow cannot be charged through their resistors at start-up, so
-each resistor has a bypass from the reference to the line: two NMOS switches
-in series, one closed by END once the timer node T passes about 0.5 V (40 us
-after EN rises at tt) and one opened by HB once T passes about 0.9 V (85 us).
-A third switch, in parallel with the second, holds the bypass on for about
-3 ms after the first enable following power-up, while CAP charges, because
-the sink's gate charge moves NS by about 1% while S rises. Start-up then
-takes 51 us at tt (``signoff sim`` of the startup bench, schematic).
+Lines that slow cannot be charged through their resistors at start-up, so a
+bypass joins each line to its reference. A timer node T is reset while EN is
+low and charged from the PG line. END rises when T passes about 0.35 V
+(about 10 us after EN at tt) and SET when it passes about 0.9 V (about
+45 us). A second timer, which EN does not reset, holds the bypass for about
+3 ms after the first enable that follows power-up, while CAP charges and the
+sink's changing gate charge would otherwise move NS by about 1%. Start-up to
+2% takes 29 to 128 us over the corners (startup bench, commit fe645b2).
 
-While EN is low each line keeps its charge. The clamps on PS, PT and NS are
-gone, and a series switch in each filter opens. Every current source of
-stage 1 is switched on its drain instead, so no current ratio changes: an
-NMOS in series with the sink, another between the S source's cascodes and S,
-and the cascode gates PCG, which are switched between VDD and a line PSH held
-on 50 pF. Stage 1 then starts on the same edge of EN from the held lines.
+While EN is low each line keeps its charge on its capacitor. The line clamps
+are gone. Each filter has a series switch closed by END, so it joins its
+reference only once the reference has recovered from its own clamp. Each
+bypass is a wide reference-side switch and a 2 um line-side switch gated by
+WIN = ENI and (HB or P2B), so that only two small diffusions touch a held
+line. Stage 1 is switched on its drains where a current ratio must hold (an
+NMOS between the S source's cascodes and S, one between D1 and the sink) and
+by its cascode gates PCG, which an NMOS joins to a line PSH held on 50 pF.
+The NCL feed is switched at its source, the stage-2 driver has a supply
+switch, and KG is tied to N2 from EN rising until END, so that the output
+stage starts at its bias while X settles.
 
-Attempts on the wake-up, each a scratch ngspice run of the schematic netlists
-with EN low for 200 us in the 60 dB range:
+The wake-up was reached in steps, each a run of the recovery bench or a
+scratch ngspice run of the schematic netlists:
 
-1. Bypass from EN rising, stage 1 started at the end of the bypass: NS fell
-   by 96 mV while EN was low and came back 100 mV high once the sink was
-   switched on after the bypass had recharged it, because the sink's gate
-   holds more charge in triode than in saturation. OUT went to the rail.
-2. Stage 1 started at EN, bypass from about 40 us: the lines came back within
-   0.4 mV, CAP moved by 0.04 nC and OUT was within 10 mV after 78 us at tt,
-   but 229 us at ss_cold. Where EN fell, HB closed the line side of each
-   bypass before END opened its reference side, so each line took a share of
-   its clamped reference and came back a few millivolts off.
-3. END is now pulled low and LB high directly by EN: 37 us at tt, 200 us at
-   ss_cold, 61 us at ss_hot, 35 us at ff_cold and 29 us at ff_hot.
+1. Bypass from EN rising and stage 1 started at the end of the bypass: NS
+   fell by 96 mV while EN was low and came back 100 mV high, because the
+   sink's gate holds more charge in triode than in saturation and the bypass
+   had recharged it in that state. OUT went to the rail.
+2. Stage 1 started at EN from the held lines, bypass from about 40 us: OUT was
+   back within 10 mV after 37 us at tt, but 200 us at ss_cold, and EN falling
+   joined each line to its clamped reference for a moment.
+3. With the reference side opened directly by EN, every corner came back
+   after 200 us low, but 10 ms low at ff_hot left CAP 14.6 nC out, and 2.5 to
+   3 nC at ss_hot. Probes on every device terminal at S and OUT found the
+   leaks: the S source's low-Vt cascodes and the stage-2 driver with their
+   gates at VDD (22 uA in all), the NCL feed's short source switch (0.6 uA),
+   the range switch's body tie XBP1 in the core (0.87 uA in the 60 dB range),
+   and the held PSH line, whose PMOS gate half leaked 70 nA and let the S
+   source start late. The S-source drain switch, the driver's supply switch,
+   a longer NCL switch and an NMOS-only PSH gate mend all but XBP1.
+4. Line-side bypass switches as low-Vt PMOS in an n-well tied to the
+   reference side, whose junctions on the line then carry no bias: at
+   105 C the lines' DC offsets across the resistors fell from 65 to 260 uV to
+   0.2 uV, but the switch had too little drive at ss_cold (453 us), and at
+   W 40 its turn-off charge moved OUT by 26 mV. A transmission gate did no
+   better. Not kept.
+5. The kept arrangement above: OUT within 10 mV after 3 to 182 us over the
+   five corners, both ranges, 200 us and 10 ms low, and CAP's largest
+   departure 0.10 to 0.48 nC, except at ff_hot in the 60 dB range after 10 ms
+   (255 us, 8.6 nC), which is XBP1's leak (recovery bench, commit 7595c3d).
 
-With PS held, the S source's lvt cascodes leaked 16.7 uA into S at ff_hot
-with their gates at VDD, and the stage-2 driver 4.7 uA into OUT, 22 uA in
-all, which moved CAP by 0.44 mV in 200 us. The lvt NMOS between the cascodes
-and S has its gate at VSS and its source near 0.8 V while EN is low, and the
-driver has a standard-Vt supply switch at L 0.35: together they leak 7 nA.
-About 0.9 uA still reaches CAP at ff_hot from paths not yet traced, which is
-9 nC over a 10 ms EN low.
+Degenerated sink, second attempt at the 3 dB stretch
+----------------------------------------------------
+
+At 100 kHz and tt F - 1 is 1.40 (3.79 dB with the resistor heads): M1 0.62,
+the folding sink's channel 0.25 and its degeneration 0.17, R_G 0.13, the top
+source 0.08 and the fold cascode with its gate follower 0.08 (``.noise`` of
+the schematic netlists at commit fe645b2). With 0.25 V of degeneration in
+place of 0.15 V (each unit L 78 in place of 47, under the sink and its
+reference alike) the NF is 3.48 dB at tt and 4.38 dB at ss_hot, the smallest
+saturation margin 81 mV at ss_hot, and the offset over 30 mismatch samples
+-22 to +23 mV. The stretch is still missed, since M1 alone takes more than
+half of what it allows.
 
 Supply rejection
 ----------------
 
-VDD to OUT at 100 kHz in the 60 dB range was -2.8 dB at tt. Traced by AC runs
-with parts of the circuit fed from separate supplies, the largest path was
-VREF, half of VDD from a divider, which reaches IN through R_B. With VREF
-ideally filtered in a scratch run the figure was -15.9 dB at tt, and the rest
-came from the fold's current balance. At 100 kHz stage 2 needs X to carry
-about half of VDD's ripple, since its driver's source is VDD and its sink is
-driven from X through C_K, and stage 1 supplies that current at X through M1.
-In the landed design the S source's own ripple current (23 uA per volt, from
-PS tracking VDD only to 0.4 mV per volt) happened to cancel part of it: with
-PS and PT ideally bypassed to VDD the figure became -12.4 dB.
+VDD to OUT at 100 kHz in the 60 dB range was -2.8 dB at tt. AC runs with
+parts of the circuit fed from separate supplies, and with single lines tied
+to their rails by 1 uF in scratch decks, separate the paths:
 
-Attempt 1 filters VREF (2 Mohm and 60 um2 of NMOS capacitor per finger,
-bypassed at start-up) and keeps every PMOS line's capacitor on VDD. The held
-lines now track VDD closely, so the cancellation is gone: -3.0 dB at tt,
-+10.4 dB at ss_cold and +4.5 dB at ff_hot (scratch AC runs of the schematic
-netlists). The row psrr_supply60 is not met. The path to attack next is stage
-2's: X must follow VDD by the ratio of the driver's and the sink's
-transconductances, and any network that does so passively (a capacitor from X
-to VSS of about 10 pF gave -22 dB at tt in a scratch run, but +9 dB at 1 MHz)
-tunes a cancellation that moves with the corners.
+- VREF, half of VDD from a divider, reaches IN through GB and R_B.
+- The sink's drain switch has its gate at VDD, so its on-resistance follows
+  the supply, D1's side of the sink ripples at about 50 mV/V and NS picks up
+  0.65 mV/V at ss_hot.
+- The output stage itself: its PMOS driver's source is VDD, while the Miller
+  capacitor and C_K tie X to nodes that do not follow VDD, so stage 1 must
+  drive X by about half the ripple through M1. With every bias line ideal
+  and the sink switch's gate clean this path alone gives -10.8 dB at ss_hot.
+
+The attempts, each a run of the psrr bench or its scratch copy:
+
+1. VREF filtered (1.8 Mohm, 5 pF) and every PMOS line's capacitor on VDD:
+   -15.2 dB at tt, -12.2 dB at ss_cold and -10.4 dB at ff_hot (commit
+   7595c3d). The lines now follow VDD closely, which removes a ripple current
+   of the old S source that partly cancelled the output stage's path.
+2. The PS and PT resistors over an n-well at VDD (their body terminal at
+   VDD): -13.0 dB at tt, worse for the same reason. Not kept.
+3. VREF's filter at about 1 kHz (7.3 Mohm, 20 pF): -21.2 dB at tt, -20.0 dB
+   at ff_cold, -14.2 dB at ss_cold, -12.1 dB at ss_hot and -12.3 dB at
+   ff_hot (commit fe645b2). Kept.
+4. The sink's drain switch four times wider: -20.4 dB at ss_cold and -17.4 dB
+   at ss_hot, but -16.4 dB at tt and -8.7 dB at ff_hot. Not kept.
+
+The row stays unmet. Every remaining figure is a sum of paths of similar
+size with signs that differ over the corners, so a fix that does not remove
+the output stage's own path only moves the worst corner. That path needs X
+to follow VDD by the ratio of the driver's and the sink's transconductances,
+which the output stage's arrangement decides.
