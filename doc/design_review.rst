@@ -301,9 +301,11 @@ Reading of the held-line bias plan
 ----------------------------------
 
 The changed plan of the bias lines (held lines, bypassed filters, stage 1
-switched from the held lines, VREF filtered) was read by a reviewer who saw
-only the specification and the plan, with single-device runs. Its findings,
-with what covers each so far:
+switched from the held lines, VREF filtered) was read before the design by a
+reviewer who saw only the specification and the plan, with single-device
+runs. The plan's own review of the next phase (its rows 10 to 14) is listed
+with the same columns as rows 41 to 45, and the reading of the core's drawing
+for the resistor heads and the gate feed as rows 46 to 49.
 
 .. list-table::
    :header-rows: 1
@@ -320,32 +322,101 @@ with what covers each so far:
        drift 0.175 V over 10 ms at ff_hot; a low-Vt one wide enough to settle
        leaks 6 uA).
      - serious
-     - Low-Vt NMOS switches on PS, PT and PSH, each with its gate at VSS and
-       both ends above it while off; NSR is no longer clamped, so the NS
-       switches see a negative V_GS too.
-     - scratch wake runs at five corners (design notes); open until the
-       recovery bench is a sign-off bench
+     - Low-Vt NMOS switches, each with its gate at VSS and both ends above it
+       while off; NSR is no longer clamped, so the NS switches see a negative
+       V_GS too; the line-side bypass switch is 2 um and open while EN is low.
+     - recovery rows at every corner (10 ms low)
    * - 37
      - The 9.6 Mohm PT resistor's poly-to-substrate capacitance couples VDD
        into PT: about -21.6 dB at OUT at tt from this path alone.
      - moderate
-     - Draw the PS and PT resistors over an n-well tied to VDD.
-     - open (layout)
+     - Tried (resistor bodies at VDD): the path is real but it partly cancels
+       the output stage's own path, and removing it made the total worse
+       (-13.0 against -15.2 dB at tt). Left as drawn for now.
+     - psrr_supply60, unmet (design notes, supply rejection)
    * - 38
      - The S source's g_m explains only 5.8 of the 23 uA/V of supply ripple
        traced at 100 kHz, so another unfiltered path remains.
      - moderate
-     - Trace it with PS driven ideally (PSC, NCL leg).
-     - open
+     - Traced with lines tied ideally to their rails: VREF through GB and R_B,
+       the sink switch's gate at VDD, and the output stage's own path
+       (-10.8 dB at ss_hot with every line ideal).
+     - psrr_supply60, unmet (design notes, supply rejection)
    * - 39
      - The 500 um sink switch measures 2.3 to 4.2 ohm, a 7 to 12 mV drop from
        the sink's margin, and moves I_sink by about 3 uA at ss_hot.
      - minor
-     - Size it at ss_hot or give the sink reference a matching switch.
-     - open
+     - Kept at 500 um: the drop is inside stage1_margin (smallest margin
+       81 mV) and the offset rows hold.
+     - stage1_margin, out_offset_mismatch
    * - 40
      - A hold budget of 0.5 pA per 100 pF cannot be met by any switch and is
        tighter than the rows need.
      - minor
-     - Budget the hold from the 0.5 nC row, about 0.25 nA per line over 10 ms.
-     - open
+     - The hold is judged by the rows: OUT within 10 mV 200 us after 10 ms
+       low and CAP's departure under 0.5 nC.
+     - recovery rows at every corner
+   * - 41
+     - The 32 dB gain computed as 1 + 1000/26 misses its window: six units
+       give 31.4 dB, seven 32.7 dB.
+     - serious
+     - The leg is six units in parallel with three in series.
+     - open until the 32 dB range lands (gain32)
+   * - 42
+     - Filters near 100 Hz with anti-parallel diodes across the resistor miss
+       the start-up row by 9 to 12 times.
+     - serious
+     - Each filter resistor is bypassed by switches from a timer, and the
+       filter capacitors keep their charge while EN is low.
+     - startup at every corner, recovery rows
+   * - 43
+     - A noise figure of 7 dB at 10 kHz cannot be reached: M1's flicker and
+       the sink leave 7.1 dB at tt with silent bias lines.
+     - serious
+     - The band's rows are at most 10 dB at 10 kHz and 7 dB at 500 kHz, with
+       the bias lines' share at 10 kHz at most 1.5.
+     - nf10k, nf500k, bias_share10k at every corner
+   * - 44
+     - A 100 us wake-up fails in the 60 dB range: a CAP change returns at OUT
+       times 999 and decays with 48.5 us.
+     - serious
+     - Wake-up within 200 us, CAP's charge under 0.5 nC, S source and sink
+       switched together from held lines.
+     - recovery rows at every corner, enable_cap_hold
+   * - 45
+     - The 32 dB range's series switches are large and missing from the gain
+       budget (-0.15 dB in the other ranges at ss).
+     - moderate
+     - Switch size, gain term and area in the budgets.
+     - open until the 32 dB range lands (gain46, gain60 with the switches)
+   * - 46
+     - The kit's res_generic_po has no head term and Magic extracts only w and
+       l, so each unit's heads (41.5 ohm at tt, 54.5 ohm at ss, 29.3 ohm at ff,
+       against a 157.6 ohm body) were in no run. R_G is 6.0 ohm, not 4.8.
+     - moderate
+     - Every unit carries r from the drawn contacts and the kit's corner
+       parameters, in the schematic and in the extraction that both
+       configurations simulate; layout/heads.py checks it against the GDS.
+     - nf, gain46, gain60; ratio60 and ratio46
+   * - 47
+     - IN entered at one corner of the gate lines, adding about 0.83 ohm at tt
+       that the gate_resistance row did not count.
+     - minor
+     - IN is fed from a metal 5 pad at the array's middle; layout/m1_metal.py
+       solves the feed (0.085 to 0.165 ohm), which rg includes.
+     - gate_resistance; tests/test_m1_metal.py
+   * - 48
+     - M1's source metal (0.16 ohm at tt as drawn) adds noise as a gate
+       resistor would, and no bench carried it.
+     - minor
+     - The S bus is 6 um tall (0.10 to 0.15 ohm), carried as rsmetal at the
+       gate rather than in the ground leg, where it would move the gain by
+       about 0.2 dB.
+     - nf
+   * - 49
+     - The R_F and R_B link tracks and the S trunk's single via 4 cut put about
+       84 ohm in series with R_F and 50 ohm with R_B, unseen by extraction;
+       gain46 reaches about 46.49 dB at tt.
+     - serious
+     - Carry the link metal, widen or stack the links, and recentre the gain.
+     - ratio46, gain46 and gain46_mismatch once carried
