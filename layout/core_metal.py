@@ -69,7 +69,8 @@ def tcl_values(path):
 def cut_count(kind, width, height):
     border, cut, space = CUTS[kind]
     pitch = cut + space
-    along = lambda size: max(int((size - 2 * border + space) // pitch), 0)
+    # sizes from differences of drawn coordinates can fall a hair short of a whole pitch
+    along = lambda size: max(int((size - 2 * border + space + 1e-9) // pitch), 0)
     return along(width) * along(height)
 
 
