@@ -4,8 +4,9 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/lusir_core.tcl
 # Coordinates are in microns. The devices come from the kit's generators and
 # everything else is drawn here. layout/core_metal.py reads the strap sizes
-# below to compute the metal in series with R_G, and layout/m1_metal.py the
-# sizes of M1's gate feed and source collection.
+# below to compute the metal in series with R_G, layout/m1_metal.py the
+# sizes of M1's gate feed and source collection, and layout/string_metal.py
+# those of the string's links, columns and S trunk.
 
 set out [expr {[info exists env(CORE_OUT)] ? $env(CORE_OUT) : "build/layout"}]
 file mkdir $out
@@ -271,51 +272,114 @@ for {set u 0} {$u < $nrf} {incr u} {
     if {$u % 5 == 2} { lappend b_units $u } else { lappend f_units $u }
 }
 
-# two metal 2 tracks in each head, one for each string
-set tracks(f,1) {11.5 12.3}
-set tracks(b,1) {12.6 13.4}
-set tracks(f,-1) {-12.3 -11.5}
-set tracks(b,-1) {-13.4 -12.6}
+# Link metal. A head's metal 1 reaches head_half either side of its unit
+# and runs from head_inner to head_outer off the row's middle. R_F's links
+# are metal 2 and 3 plates over both heads and f_body of the bodies. Where a
+# link passes an R_B unit it keeps to a neck over that unit's body,
+# neck_clear short of its head. R_B's links are metal 4 plates from the
+# heads to b_inner off the middle, reached through a stack on every R_B head.
+# The insets keep wide metal spacing between neighbouring heads.
+set head_half 3.48
+set head_outer 13.45
+set f_body 5.0
+set neck_clear 0.5
+set b_inner 1.0
+set inset2 0.05
+set inset3 0.1
+set via_edge 0.1
 
-proc head_via {u track} {
-    lassign $track ya yb
+proc row_y {side d} { return [expr {$::y_rf + $side * $d}] }
+
+# via 1 over one head
+proc head_cuts {u side} {
     set xu [unit_x $u]
-    via12 [expr {$xu - 0.9}] [expr {$::y_rf + $ya + 0.1}] [expr {$xu + 0.9}] [expr {$::y_rf + $yb - 0.1}]
+    set c [expr {$::head_half - $::via_edge}]
+    via12 [expr {$xu - $c}] [row_y $side [expr {$::head_inner + $::via_edge}]] \
+        [expr {$xu + $c}] [row_y $side [expr {$::head_outer - $::via_edge}]]
+}
+
+# pad over one head, stacked from metal 2 up to metal 3 or 4
+proc head_stack {u side top} {
+    set xu [unit_x $u]
+    set yi [row_y $side $::head_inner]
+    set yo [row_y $side $::head_outer]
+    set vi [row_y $side [expr {$::head_inner + $::via_edge}]]
+    set vo [row_y $side [expr {$::head_outer - $::via_edge}]]
+    set c [expr {$::head_half - $::inset3 - $::via_edge}]
+    rect m2 [expr {$xu - $::head_half + $::inset2}] $yi [expr {$xu + $::head_half - $::inset2}] $yo
+    head_cuts $u $side
+    rect m3 [expr {$xu - $::head_half + $::inset3}] $yi [expr {$xu + $::head_half - $::inset3}] $yo
+    via23 [expr {$xu - $c}] $vi [expr {$xu + $c}] $vo
+    if {$top == 4} {
+        rect m4 [expr {$xu - $::head_half + $::inset3}] $yi [expr {$xu + $::head_half - $::inset3}] $yo
+        via34 [expr {$xu - $c}] $vi [expr {$xu + $c}] $vo
+    }
+}
+
+# R_F link: a band over the bodies, and the heads joined across their gap
+# unless an R_B unit lies between them
+proc f_link {ua ub side} {
+    set h $::head_half
+    set xa [unit_x $ua]
+    set xb [unit_x $ub]
+    set yb [row_y $side [expr {$::head_inner - $::f_body}]]
+    set yn [row_y $side [expr {$::head_inner - $::neck_clear}]]
+    set yo [row_y $side $::head_outer]
+    if {$ub == $ua + 1} {
+        set heads [list [list $xa $xb]]
+    } else {
+        set heads [list [list $xa $xa] [list $xb $xb]]
+    }
+    foreach layer {m2 m3} inset [list $::inset2 $::inset3] {
+        rect $layer [expr {$xa - $h + $inset}] $yb [expr {$xb + $h - $inset}] $yn
+        foreach span $heads {
+            lassign $span x1 x2
+            rect $layer [expr {$x1 - $h + $inset}] $yn [expr {$x2 + $h - $inset}] $yo
+        }
+    }
+    head_cuts $ua $side
+    head_cuts $ub $side
+
+    set c [expr {$h - $::inset3 - $::via_edge}]
+    via23 [expr {$xa - $c}] [row_y $side [expr {$::head_inner - $::f_body + $::via_edge}]] \
+        [expr {$xb + $c}] [row_y $side [expr {$::head_inner - $::neck_clear - $::via_edge}]]
+    foreach span $heads {
+        lassign $span x1 x2
+        via23 [expr {$x1 - $c}] [row_y $side [expr {$::head_inner - $::neck_clear + $::via_edge}]] \
+            [expr {$x2 + $c}] [row_y $side [expr {$::head_outer - $::via_edge}]]
+    }
+}
+
+proc b_link {ua ub side} {
+    rect m4 [expr {[unit_x $ua] - $::head_half + $::inset3}] [row_y $side $::b_inner] \
+        [expr {[unit_x $ub] + $::head_half - $::inset3}] [row_y $side $::head_outer]
 }
 
 # Series links alternate between the heads; both ends of each string are
 # left on the lower heads.
-foreach string {f b} units [list $f_units $b_units] {
-    for {set k 0} {$k < [llength $units] - 1} {incr k} {
-        set side [expr {$k % 2 == 0 ? 1 : -1}]
-        set track $tracks($string,$side)
-        lassign $track ya yb
-        set ua [lindex $units $k]
-        set ub [lindex $units [expr {$k + 1}]]
-        rect m2 [expr {[unit_x $ua] - 1.0}] [expr {$y_rf + $ya}] [expr {[unit_x $ub] + 1.0}] [expr {$y_rf + $yb}]
-        head_via $ua $track
-        head_via $ub $track
-    }
+for {set k 0} {$k < [llength $f_units] - 1} {incr k} {
+    f_link [lindex $f_units $k] [lindex $f_units [expr {$k + 1}]] [expr {$k % 2 == 0 ? 1 : -1}]
+}
+foreach u $b_units {
+    head_stack $u 1 4
+    head_stack $u -1 4
+}
+for {set k 0} {$k < [llength $b_units] - 1} {incr k} {
+    b_link [lindex $b_units $k] [lindex $b_units [expr {$k + 1}]] [expr {$k % 2 == 0 ? 1 : -1}]
 }
 
-# String ends, each dropped to metal 3
-proc string_end {u string y_end} {
-    lassign $::tracks($string,-1) ya yb
-    set xu [unit_x $u]
-    rect m2 [expr {$xu - 1.0}] [expr {$::y_rf + $ya}] [expr {$xu + 1.0}] [expr {$::y_rf + $yb}]
-    head_via $u $::tracks($string,-1)
-    via23 [expr {$xu - 0.45}] [expr {$::y_rf + $ya + 0.1}] [expr {$xu + 0.45}] [expr {$::y_rf + $yb - 0.1}]
-    rect m3 [expr {$xu - 1.0}] $y_end [expr {$xu + 1.0}] [expr {$::y_rf + $yb}]
-}
+# String ends. Both FB ends join on a metal 4 plate under their heads, with
+# the pin at R_F's end.
 set u_fb_f [lindex $f_units 0]
 set u_fb_b [lindex $b_units 0]
 set u_s [lindex $f_units end]
 set u_b [lindex $b_units end]
-set y_fb [expr {$y_rf - 16.5}]
-string_end $u_fb_f f $y_fb
-string_end $u_fb_b b $y_fb
-rect m3 [expr {[unit_x $u_fb_f] - 1.0}] $y_fb [expr {[unit_x $u_fb_b] + 1.0}] [expr {$y_fb + 1.0}]
-pin FB m3 [expr {[unit_x $u_fb_f] - 1.0}] $y_fb [expr {[unit_x $u_fb_f] + 1.0}] [expr {$y_fb + 1.0}]
+head_stack $u_fb_f -1 4
+head_stack $u_s -1 4
+set fb_lo 181.0
+rect m4 [expr {[unit_x $u_fb_f] - $head_half + $inset3}] $fb_lo \
+    [expr {[unit_x $u_fb_b] + $head_half - $inset3}] [row_y -1 $head_inner]
+pin FB m4 [expr {[unit_x $u_fb_f] - 1.0}] $fb_lo [expr {[unit_x $u_fb_f] + 1.0}] [expr {$fb_lo + 2.0}]
 
 # ---------------------------------------------------------------------------
 # Range switch, body switches and driver, wired to vertical metal 3 buses
@@ -378,11 +442,15 @@ proc small_mos {type name cx cy w l right gate body} {
     to_bus $body [expr {$cx - 0.36}] [expr {$r0 - 0.15}] [expr {$r1 + 0.15}]
 }
 
-# Range switch device, nf 20 of 20 um: even stripes to S, odd ones to B
+# Range switch device, sw_nf fingers of 20 um: even stripes to S, odd ones
+# to B. The S and B straps run from sw_near to sw_far off its middle.
+set sw_nf 20
+set sw_near 1.0
+set sw_far 9.5
 proc switch_mos {type name cx cy l gate body} {
     set pmos [string match p* $type]
     set pad [expr {$pmos ? 0.205 : 0.16}]
-    set nf 20
+    set nf $::sw_nf
     set w 20.0
     set h 10.0
     # the generator spreads short fingers to fit their staggered gate contacts
@@ -391,15 +459,17 @@ proc switch_mos {type name cx cy l gate body} {
     set dh [expr {$nf * $p / 2 + 0.145}]
 
     # source and B straps
-    rect m2 [expr {$cx - $dh}] [expr {$cy - 9.5}] [expr {$cx + $dh}] [expr {$cy - 1.0}]
-    rect m2 [expr {$cx - $dh}] [expr {$cy + 1.0}] [expr {$cx + $dh}] [expr {$cy + 9.5}]
+    set near $::sw_near
+    set far $::sw_far
+    rect m2 [expr {$cx - $dh}] [expr {$cy - $far}] [expr {$cx + $dh}] [expr {$cy - $near}]
+    rect m2 [expr {$cx - $dh}] [expr {$cy + $near}] [expr {$cx + $dh}] [expr {$cy + $far}]
     for {set j 0} {$j <= $nf} {incr j} {
         set xs [expr {$cx + ($j - $nf / 2.0) * $p}]
-        if {$j % 2 == 0} { set ya -9.4; set yb -1.1 } else { set ya 1.1; set yb 9.4 }
-        stripe_via $xs [expr {$cy + $ya}] [expr {$cy + $yb}]
+        set side [expr {$j % 2 == 0 ? -1 : 1}]
+        stripe_via $xs [expr {$cy + $side * ($near + 0.1)}] [expr {$cy + $side * ($far - 0.1)}]
     }
-    to_bus S [expr {$cx + $dh - 0.5}] [expr {$cy - 9.5}] [expr {$cy - 1.0}]
-    to_bus B [expr {$cx + $dh - 0.5}] [expr {$cy + 1.0}] [expr {$cy + 9.5}]
+    to_bus S [expr {$cx + $dh - 0.5}] [expr {$cy - $far}] [expr {$cy - $near}]
+    to_bus B [expr {$cx + $dh - 0.5}] [expr {$cy + $near}] [expr {$cy + $far}]
 
     # gate bars above and below, joined on the left
     set xg0 [expr {$cx - ($nf - 1) / 2.0 * $p - 0.145}]
@@ -457,19 +527,36 @@ foreach net {RANGE RB PW NW VDD VSS} {
     rect m3 [expr {$bx - 1.0}] $lo [expr {$bx + 1.0}] $bus_hi($net)
     if {$lo == 29.0} { pin $net m3 [expr {$bx - 1.0}] 29.0 [expr {$bx + 1.0}] 31.0 }
 }
-rect m3 [expr {$bus_x(B) - 1.0}] $bus_lo(B) [expr {$bus_x(B) + 1.0}] [expr {$y_rf - 12.0}]
-rect m3 [expr {$bus_x(S) - 1.0}] $bus_lo(S) [expr {$bus_x(S) + 1.0}] [expr {$y_rf - 12.0}]
-string_end $u_b b $bus_lo(B)
-string_end $u_s f $bus_lo(S)
 
-# S trunk on metal 5: R_F and the switch reach R_G at the strap's middle
-set trunk_y 175.0
-set bx $bus_x(S)
-rect m4 [expr {$bx - 1.0}] $trunk_y [expr {$bx + 1.0}] [expr {$trunk_y + 2.0}]
-via34 [expr {$bx - 0.9}] [expr {$trunk_y + 0.1}] [expr {$bx + 0.9}] [expr {$trunk_y + 1.9}]
-via45 [expr {$bx - 0.8}] [expr {$trunk_y + 0.2}] [expr {$bx + 0.8}] [expr {$trunk_y + 1.8}]
-rect m5 [expr {$x0 - 1.0}] $trunk_y [expr {$bx + 1.0}] [expr {$trunk_y + 2.0}]
-rect m5 [expr {$x0 - 1.0}] [expr {$y_rg + $strap_inner}] [expr {$x0 + 1.0}] [expr {$trunk_y + 2.0}]
+# B and S columns on metal 3 and 4, under R_B's and R_F's last units, from
+# below their lowest taps
+set b_col_lo 130.0
+set s_col_lo 100.0
+foreach net {B S} lo [list $b_col_lo $s_col_lo] {
+    if {$lo > $bus_lo($net)} { error "the $net column starts above its lowest tap" }
+    set x1 [expr {$bus_x($net) - $head_half + $inset3}]
+    set x2 [expr {$bus_x($net) + $head_half - $inset3}]
+    rect m3 $x1 $lo $x2 [row_y -1 $head_inner]
+    rect m4 $x1 $lo $x2 [row_y -1 $head_inner]
+    via34 [expr {$x1 + $via_edge}] [expr {$lo + $via_edge}] \
+        [expr {$x2 - $via_edge}] [row_y -1 [expr {$head_outer + $via_edge}]]
+}
+
+# S trunk on metal 5, from the S column to the middle of R_G's S strap. Its
+# drop narrows beside the IN pad to keep metal 5 spacing.
+set trunk_lo 160.0
+set trunk_hi 186.5
+set drop_half 10.0
+set in_clear 1.6
+set xs1 [expr {$bus_x(S) - $head_half + $inset3}]
+set xs2 [expr {$bus_x(S) + $head_half - $inset3}]
+rect m5 [expr {$x0 - $drop_half}] $trunk_lo $xs2 $trunk_hi
+via45 [expr {$xs1 + 0.2}] [expr {$trunk_lo + 0.2}] [expr {$xs2 - 0.2}] [expr {$trunk_hi - 0.2}]
+set y_strap [expr {$y_rg + $strap_inner}]
+set x_notch [expr {$x0 - $pad_inner + $in_clear}]
+rect m5 $x_notch $y_strap [expr {$x0 + $drop_half}] $trunk_lo
+rect m5 [expr {$x0 - $drop_half}] $y_strap $x_notch [expr {$y_mid - $feed_half - $in_clear}]
+rect m5 [expr {$x0 - $drop_half}] [expr {$y_mid + $feed_half + $in_clear}] $x_notch $trunk_lo
 
 # Write
 select top cell
