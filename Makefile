@@ -39,13 +39,19 @@ build/layout/lusir_core.gds: layout/lusir_core.tcl
 	$(MAGIC) layout/lusir_core.tcl </dev/null >build/layout/lusir_core.log 2>&1 || { tail build/layout/lusir_core.log >&2; exit 1; }
 	@test -s $@ || { echo "$@: magic wrote no GDS" >&2; exit 1; }
 
-# The kit's res_generic_po has no head term and Magic extracts only w and l,
-# so the sign-off simulates Magic's extraction with r added to every unit.
-# Under a layout fault that breaks LVS this netlist cannot be built, which
-# is why the fault builds only the GDS.
+# The kit's res_generic_po has no head term, Magic extracts only w and l
+# and extraction gives no metal resistance, so the sign-off simulates Magic's
+# extraction with r added to every unit: its heads, and on R_F and R_B a
+# share of the string's metal. The schematic carries the same r, and both
+# are checked against the drawing first. Under a layout fault that breaks
+# LVS this netlist cannot be built, which is why the fault builds only the
+# GDS.
 core-netlist: build/layout/lusir_core_heads.spice
 
-build/layout/lusir_core_heads.spice: build/layout/lusir_core.gds build/xschem/lusir_core.spice layout/heads.py layout/core_metal.py
+build/layout/lusir_core_heads.spice: build/layout/lusir_core.gds build/xschem/lusir_core.spice layout/heads.py \
+  layout/core_metal.py layout/m1_metal.py layout/string_metal.py
+	$(PYTHON_EXE) layout/string_metal.py --gds build/layout/lusir_core.gds
+	python3 layout/string_metal.py --schematic build/xschem/lusir_core.spice
 	signoff extract -D heads= signoff/lusir_core.toml lusir_core
 	$(PYTHON_EXE) layout/heads.py build/layout/lusir_core.gds --schematic build/xschem/lusir_core.spice \
 	  --annotate build/extracted/lusir_core.spice $@

@@ -19,11 +19,11 @@ T {R_F: 32 units in series
 60 dB range} 400 -630 0 0 0.2 0.2 {}
 T {46 dB branch: 8 units from
 FB to B, switched at the S end} 560 -630 0 0 0.2 0.2 {}
-T {every unit W 7, L 22.7 carries r, its two
-contact heads (42 ohm at tt): the kit's model
-and Magic's extraction leave them out, and
-layout/heads.py checks r against the drawn
-contacts} 700 -560 0 0 0.2 0.2 {}
+T {every unit W 7, L 22.7 carries r: its two contact
+heads (42 ohm at tt) and, on R_F and R_B, an even
+share of its string's link metal (5.6 and 4.4 ohm a
+string at tt). layout/heads.py and string_metal.py
+check r against the drawing} 700 -560 0 0 0.2 0.2 {}
 T {Range switch} 660 -320 0 0 0.2 0.2 {}
 T {sized at ss_cold for under
 1% of the branch (about 9 ohm)} 940 -230 0 0 0.2 0.2 {}
@@ -113,12 +113,12 @@ r="\{2*(sw_rp1*1.9/(7-1e6*(sw_polycd*4-poly_dw))+sw_rcp1/20+(sqrt(sw_rl1*0.36/6.
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L r=@r m=@mult"}
 C {devices/lab_pin.sym} 220 -540 0 1 {name=l4 sig_type=std_logic lab=CAP}
 C {sky130_fd_pr/res_generic_po.sym} 440 -480 2 0 {name=RF[31:0] W=7 L=22.7 mult=1 model=res_generic_po spiceprefix=X
-r="\{2*(sw_rp1*1.9/(7-1e6*(sw_polycd*4-poly_dw))+sw_rcp1/20+(sqrt(sw_rl1*0.36/6.84*(sw_rl1*0.36/6.84+4*sw_rcl1/19))-sw_rl1*0.36/6.84)/2)\}"
+r="\{2*(sw_rp1*1.9/(7-1e6*(sw_polycd*4-poly_dw))+sw_rcp1/20+(sqrt(sw_rl1*0.36/6.84*(sw_rl1*0.36/6.84+4*sw_rcl1/19))-sw_rl1*0.36/6.84)/2)+0.238678*sw_sky130_fd_pr__res_generic_m2_rs+0.557197*sw_sky130_fd_pr__res_generic_m3_rs+0.0311287*sw_sky130_fd_pr__res_generic_m4_rs+0.415589*sw_sky130_fd_pr__res_generic_m5_rs+0.0195142*sw_rcvia+0.00493465*sw_rcvia2+0.000543607*sw_rcvia3+0.000504951*sw_rcvia4\}"
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L r=@r m=@mult"}
 C {devices/lab_wire.sym} 440 -530 0 0 {name=l5 sig_type=std_logic lab=FB,FEEDBACK[31:1]}
 C {devices/lab_wire.sym} 440 -430 0 0 {name=l6 sig_type=std_logic lab=FEEDBACK[31:1],S}
 C {sky130_fd_pr/res_generic_po.sym} 560 -480 2 0 {name=RB[7:0] W=7 L=22.7 mult=1 model=res_generic_po spiceprefix=X
-r="\{2*(sw_rp1*1.9/(7-1e6*(sw_polycd*4-poly_dw))+sw_rcp1/20+(sqrt(sw_rl1*0.36/6.84*(sw_rl1*0.36/6.84+4*sw_rcl1/19))-sw_rl1*0.36/6.84)/2)\}"
+r="\{2*(sw_rp1*1.9/(7-1e6*(sw_polycd*4-poly_dw))+sw_rcp1/20+(sqrt(sw_rl1*0.36/6.84*(sw_rl1*0.36/6.84+4*sw_rcl1/19))-sw_rl1*0.36/6.84)/2)+0.653971*sw_sky130_fd_pr__res_generic_m2_rs+0.22725*sw_sky130_fd_pr__res_generic_m3_rs+3.30751*sw_sky130_fd_pr__res_generic_m4_rs+0.0195065*sw_rcvia+0.0328021*sw_rcvia2+0.0298242*sw_rcvia3+0.00203558*sw_rcvia4\}"
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L r=@r m=@mult"}
 C {devices/lab_wire.sym} 560 -530 0 0 {name=l7 sig_type=std_logic lab=FB,BRANCH[7:1]}
 C {devices/lab_wire.sym} 560 -430 0 0 {name=l8 sig_type=std_logic lab=BRANCH[7:1],B}

@@ -4,6 +4,7 @@ import argparse
 import math
 import re
 import sys
+from collections import defaultdict
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -17,6 +18,7 @@ LI = (67, 20)
 MCON = (67, 44)
 
 RESISTOR = "sky130_fd_pr__res_generic_po"
+STRINGS = ("R_G", "R_F", "R_B")
 UNIT_LINE = re.compile(rf"^(X\S*\s+\S+\s+\S+\s+{RESISTOR}\b.*?)\s*$", re.IGNORECASE)
 
 # the kit's electrical width correction of poly, in um, at every corner
@@ -177,44 +179,104 @@ def expression(head):
     return f"{{2*({poly}+{licon}+{spread})}}"
 
 
-def annotate(text, head_r):
-    """The extracted netlist with r on every res_generic_po line."""
-    lines = text.splitlines()
-    units = 0
-    for index, line in enumerate(lines):
-        match = UNIT_LINE.match(line)
-        if not match:
-            continue
-        if index + 1 < len(lines) and lines[index + 1].startswith("+"):
-            raise ValueError(f"unit line continues on the next line: {line}")
-        if re.search(r"\br\s*=", line, re.IGNORECASE):
-            raise ValueError(f"unit already has r: {line}")
-        lines[index] = f"{match.group(1)} r={head_r}"
-        units += 1
-    if units == 0:
-        raise ValueError(f"no {RESISTOR} line")
-    lines.insert(1, f"* r on every {RESISTOR} unit: its contact heads, from layout/heads.py")
-    return "\n".join(lines) + "\n", units
-
-
-def schematic_heads(text):
-    """The r of every res_generic_po unit in a netlist, as written."""
-    values = []
-    for line in text.splitlines():
+def _units(text):
+    """(line index, nets) of every res_generic_po line, net names in upper case."""
+    units = []
+    for index, line in enumerate(text.splitlines()):
         if UNIT_LINE.match(line):
-            match = re.search(r"\br=(\{[^}]*\}|\S+)", line)
-            values.append(match.group(1) if match else None)
-    if not values:
+            fields = line.split()
+            units.append((index, fields[1].upper(), fields[2].upper()))
+    if not units:
         raise ValueError(f"no {RESISTOR} line")
-    return values
+    return units
+
+
+# R_G's units lie between S and CAP. Every other unit lies on a chain from
+# FB, which ends at S for R_F and at B for R_B.
+def strings(text):
+    """The string of every res_generic_po line, by line index."""
+    found = {}
+    on_net = defaultdict(list)
+    for index, a, b in _units(text):
+        if {a, b} == {"S", "CAP"}:
+            found[index] = "R_G"
+        else:
+            on_net[a].append((index, b))
+            on_net[b].append((index, a))
+    for start, net in on_net["FB"]:
+        chain = [start]
+        while net not in ("S", "B"):
+            following = [(index, far) for index, far in on_net[net] if index not in chain]
+            if len(following) != 1:
+                raise ValueError(f"string node {net} joins {len(following) + 1} units")
+            index, net = following[0]
+            chain.append(index)
+        for index in chain:
+            if index in found:
+                raise ValueError(f"unit on line {index + 1} lies on two strings")
+            found[index] = "R_F" if net == "S" else "R_B"
+    stray = sum(1 for index, _, _ in _units(text) if index not in found)
+    if stray:
+        raise ValueError(f"units on no string: {stray}")
+    return found
+
+
+def counts(found):
+    return {name: sum(1 for value in found.values() if value == name) for name in STRINGS}
+
+
+def unit_r(head_r, metal):
+    """A unit's r: its heads, with its share of its string's metal if it has one."""
+    return "{" + head_r[1:-1] + "+" + metal + "}" if metal else head_r
+
+
+def metal_term(r, head_r):
+    """The metal share in a unit's r, which must begin with its heads."""
+    if r == head_r:
+        return ""
+    lead = "{" + head_r[1:-1] + "+"
+    if not (r.startswith(lead) and r.endswith("}")) or len(r) == len(lead) + 1:
+        raise ValueError(f"r={r} does not begin with the heads {head_r}")
+    return r[len(lead):-1]
+
+
+def annotate(text, values):
+    """The extracted netlist with r on every res_generic_po line, by its string."""
+    found = strings(text)
+    lines = text.splitlines()
+    for index, name in found.items():
+        match = UNIT_LINE.match(lines[index])
+        if index + 1 < len(lines) and lines[index + 1].startswith("+"):
+            raise ValueError(f"unit line continues on the next line: {lines[index]}")
+        if re.search(r"\br\s*=", lines[index], re.IGNORECASE):
+            raise ValueError(f"unit already has r: {lines[index]}")
+        lines[index] = f"{match.group(1)} r={values[name]}"
+    lines.insert(1, f"* r on every {RESISTOR} unit: its contact heads, from layout/heads.py, "
+                    "and its share of its string's metal, from layout/string_metal.py")
+    return "\n".join(lines) + "\n", counts(found)
+
+
+def schematic_values(text):
+    """The one r of each string's units in a netlist, with the units' counts."""
+    found = strings(text)
+    lines = text.splitlines()
+    values = defaultdict(set)
+    for index, name in found.items():
+        match = re.search(r"\br=(\{[^}]*\}|\S+)", lines[index])
+        values[name].add(match.group(1) if match else None)
+    for name in STRINGS:
+        if len(values[name]) != 1:
+            raise ValueError(f"{name}: its units carry {len(values[name])} values of r")
+    return {name: values[name].pop() for name in STRINGS}, counts(found)
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("gds", type=Path)
     parser.add_argument("--annotate", nargs=2, type=Path, metavar=("EXTRACTED", "OUT"),
-                        help="write the extracted netlist again with the heads")
-    parser.add_argument("--schematic", type=Path, help="netlist whose units must carry the same r")
+                        help="write the extracted netlist again with each unit's r")
+    parser.add_argument("--schematic", type=Path,
+                        help="netlist whose strings' r the extraction takes, once their heads are checked")
     args = parser.parse_args()
 
     heads = {measure(layers) for layers in read_gds(args.gds)}
@@ -226,15 +288,24 @@ def main():
     if args.annotate:
         if args.schematic is None:
             raise SystemExit("--annotate needs --schematic")
-        written = schematic_heads(args.schematic.read_text())
-        wrong = [value for value in written if value != head_r]
-        if wrong:
-            raise SystemExit(f"{args.schematic}: {len(wrong)} of {len(written)} units do not carry "
-                             f"r={head_r} (one has {wrong[0]})")
+        values, drawn = schematic_values(args.schematic.read_text())
+        for name, r in values.items():
+            if r is None:
+                raise SystemExit(f"{args.schematic}: {name} carries no r")
+            try:
+                metal = metal_term(r, head_r)
+            except ValueError as error:
+                raise SystemExit(f"{args.schematic}: {name}: {error}") from None
+            if (name == "R_G") != (metal == ""):
+                raise SystemExit(f"{args.schematic}: {name} carries r={r}")
         extracted, out = args.annotate
-        text, units = annotate(extracted.read_text(), head_r)
+        text, found = annotate(extracted.read_text(), values)
+        for name in ("R_F", "R_B"):
+            if found[name] != drawn[name]:
+                raise SystemExit(f"{extracted}: {found[name]} {name} units, the schematic has {drawn[name]}")
         out.write_text(text)
-        print(f"{out}: heads on {units} units")
+        print(f"{out}: heads on {sum(found.values())} units, link metal on "
+              f"{found['R_F']} R_F and {found['R_B']} R_B units")
         return
 
     print(f"head: {head}")

@@ -104,34 +104,86 @@ def test_typical_head_is_near_42_ohm():
 
 
 NETLIST = """* cell, extracted by Magic
-.subckt cell A B C
-X0 A n1 sky130_fd_pr__res_generic_po w=7 l=22.7
-X1 n1 B sky130_fd_pr__res_generic_po w=7 l=22.7
-X2 B C A A sky130_fd_pr__pfet_01v8_lvt ad=2.32 pd=16.29 as=2.32 ps=16.29 w=16 l=0.5
+.subckt cell FB S B CAP
+X0 FB n1 sky130_fd_pr__res_generic_po w=7 l=22.7
+X1 S n1 sky130_fd_pr__res_generic_po w=7 l=22.7
+X2 m1 FB sky130_fd_pr__res_generic_po w=7 l=22.7
+X3 m1 m2 sky130_fd_pr__res_generic_po w=7 l=22.7
+X4 b m2 sky130_fd_pr__res_generic_po w=7 l=22.7
+X5 S CAP sky130_fd_pr__res_generic_po w=7 l=22.7
+X6 CAP S sky130_fd_pr__res_generic_po w=7 l=22.7
+X7 B S FB FB sky130_fd_pr__pfet_01v8_lvt ad=2.32 pd=16.29 as=2.32 ps=16.29 w=16 l=0.5
 .ends cell
 """
+VALUES = {"R_G": "{42}", "R_F": "{42+1}", "R_B": "{42+2}"}
 
 
-def test_annotate_adds_r_to_every_unit_only():
-    text, units = heads.annotate(NETLIST, "{42}")
-    assert units == 2
-    assert text.count("r={42}") == 2
+def test_strings_follow_each_chain_from_fb():
+    found = heads.strings(NETLIST)
+    names = [found[index] for index in sorted(found)]
+    assert names == ["R_F", "R_F", "R_B", "R_B", "R_B", "R_G", "R_G"]
+    assert heads.counts(found) == {"R_G": 2, "R_F": 2, "R_B": 3}
+
+
+def test_strings_in_the_other_order():
+    lines = NETLIST.splitlines()
+    units = [line for line in lines if "res_generic_po" in line]
+    reordered = "\n".join(lines[:2] + units[::-1] + lines[2 + len(units):]) + "\n"
+    assert heads.counts(heads.strings(reordered)) == {"R_G": 2, "R_F": 2, "R_B": 3}
+
+
+def test_branching_string_fails():
+    with pytest.raises(ValueError, match="joins 3 units"):
+        heads.strings(NETLIST.replace("X3 m1 m2", "X3 n1 m2"))
+
+
+def test_unit_on_no_string_fails():
+    with pytest.raises(ValueError, match="units on no string: 1"):
+        heads.strings(NETLIST.replace("X6 CAP S", "X6 CAP q"))
+
+
+def test_annotate_gives_each_string_its_r():
+    text, found = heads.annotate(NETLIST, VALUES)
+    assert found == {"R_G": 2, "R_F": 2, "R_B": 3}
+    assert "X1 S n1 sky130_fd_pr__res_generic_po w=7 l=22.7 r={42+1}\n" in text
+    assert "X3 m1 m2 sky130_fd_pr__res_generic_po w=7 l=22.7 r={42+2}\n" in text
+    assert "X6 CAP S sky130_fd_pr__res_generic_po w=7 l=22.7 r={42}\n" in text
     assert "pfet_01v8_lvt ad=2.32 pd=16.29 as=2.32 ps=16.29 w=16 l=0.5\n" in text
-    assert heads.schematic_heads(text) == ["{42}", "{42}"]
+    assert heads.schematic_values(text) == (VALUES, found)
 
 
 def test_annotate_refuses_a_unit_with_r():
     with pytest.raises(ValueError, match="already"):
-        heads.annotate(NETLIST.replace("l=22.7\nX1", "l=22.7 r=3\nX1"), "{42}")
+        heads.annotate(NETLIST.replace("l=22.7\nX1", "l=22.7 r=3\nX1"), VALUES)
 
 
 def test_annotate_refuses_a_netlist_without_units():
     with pytest.raises(ValueError, match="no sky130_fd_pr__res_generic_po"):
-        heads.annotate(".subckt cell A\n.ends cell\n", "{42}")
+        heads.annotate(".subckt cell A\n.ends cell\n", VALUES)
 
 
-def test_schematic_units_carry_one_head():
+def test_string_whose_units_differ_fails():
+    text, _ = heads.annotate(NETLIST, VALUES)
+    with pytest.raises(ValueError, match="R_B: its units carry 2 values"):
+        heads.schematic_values(text.replace("m2 sky130_fd_pr__res_generic_po w=7 l=22.7 r={42+2}",
+                                            "m2 sky130_fd_pr__res_generic_po w=7 l=22.7 r={42+3}"))
+
+
+def test_metal_term_follows_the_heads():
+    head = "{2*(a+b)}"
+    assert heads.unit_r(head, "") == head
+    assert heads.unit_r(head, "0.5*m2") == "{2*(a+b)+0.5*m2}"
+    assert heads.metal_term("{2*(a+b)+0.5*m2}", head) == "0.5*m2"
+    assert heads.metal_term(head, head) == ""
+    for wrong in ("{2*(a+c)+0.5*m2}", "{2*(a+b)+}", "{0.5*m2+2*(a+b)}"):
+        with pytest.raises(ValueError, match="does not begin"):
+            heads.metal_term(wrong, head)
+
+
+def test_schematic_units_share_one_head():
     text = (ROOT / "cells" / "lusir_core.sch").read_text()
-    values = re.findall(r"sky130_fd_pr/res_generic_po\.sym.*?\nr=\"\\(\{.*?)\\\}\"", text)
+    values = [value + "}" for value in re.findall(r"sky130_fd_pr/res_generic_po\.sym.*?\nr=\"\\(\{.*?)\\\}\"", text)]
     assert len(values) == 3
-    assert len(set(values)) == 1
+    head = min(values, key=len)
+    terms = sorted(heads.metal_term(value, head) for value in values)
+    assert terms[0] == "" and all(terms[1:])
