@@ -465,8 +465,11 @@ proc switch_mos {type name cx cy l gate body} {
     rect m2 [expr {$cx - $dh}] [expr {$cy + $near}] [expr {$cx + $dh}] [expr {$cy + $far}]
     for {set j 0} {$j <= $nf} {incr j} {
         set xs [expr {$cx + ($j - $nf / 2.0) * $p}]
-        set side [expr {$j % 2 == 0 ? -1 : 1}]
-        stripe_via $xs [expr {$cy + $side * ($near + 0.1)}] [expr {$cy + $side * ($far - 0.1)}]
+        if {$j % 2 == 0} {
+            stripe_via $xs [expr {$cy - $far + 0.1}] [expr {$cy - $near - 0.1}]
+        } else {
+            stripe_via $xs [expr {$cy + $near + 0.1}] [expr {$cy + $far - 0.1}]
+        }
     }
     to_bus S [expr {$cx + $dh - 0.5}] [expr {$cy - $far}] [expr {$cy - $near}]
     to_bus B [expr {$cx + $dh - 0.5}] [expr {$cy + $near}] [expr {$cy + $far}]
