@@ -61,7 +61,7 @@ class Mesh:
         self.cells.update(self.covered(layer, area))
 
     def array(self, kind, lower, upper, area):
-        """Cuts of one drawn array; lower and upper are layers or node names."""
+        """Cuts of one drawn array; lower and upper are layers or lumped nodes."""
         self.arrays.append((kind, lower, upper, area))
 
     def piece(self, a, b, material, factor):
@@ -96,7 +96,7 @@ class Mesh:
         from m1_metal import Network
 
         net = Network()
-        for layer, i, j in self.cells:
+        for layer, i, j in sorted(self.cells):
             for di, dj in ((1, 0), (0, 1)):
                 other = (layer, i + di, j + dj)
                 if other in self.cells:
@@ -156,10 +156,6 @@ class Row:
         v = self.v
         return self.across(u, side, v["head_half"] - v["inset3"] - v["via_edge"],
                            v["head_inner"] + v["via_edge"], v["head_outer"] - v["via_edge"])
-
-    def pad(self, u, side, inset):
-        v = self.v
-        return self.across(u, side, v["head_half"] - inset, v["head_inner"], v["head_outer"])
 
 
 def head(u, side):
@@ -345,6 +341,10 @@ def shared(row):
 
 # Links of one shape (the same unit gap on the same side) differ only in
 # where they sit, so one of each shape is solved and counted for the rest.
+# The trunk carries both strings' current in the 46 dB range but is counted
+# with R_F, which is exact in the 60 dB range. In the 46 dB range R_F's branch
+# then carries only about 4% of it, (R_B / (R_F + R_B))^2, so some 0.4 ohm of
+# the trunk goes missing there, 0.03% of the two branches in parallel.
 def parts(v, path=TCL):
     """Every piece of each string's metal, as (string, label, shape, builder of its mesh and source)."""
     row = Row(v)
@@ -387,6 +387,10 @@ def solve(v, path=TCL, values=None):
     return {name: dict(k) for name, k in totals.items()}, figures
 
 
+# The share rides on each unit's r, which the kit scales with the poly's
+# temperature coefficient (0.09%/K) where metal has 0.32 to 0.35%/K. At -40 C
+# and 105 C the share is then about 20% high and 15% low, under 0.01 dB of
+# either ratio.
 def term(coefficients, count):
     """One unit's share of its string's metal, as an expression of the kit's parameters."""
     return "+".join(f"{k / count:.6g}*{KIT[material]}" for material, k in sorted(coefficients.items()))
