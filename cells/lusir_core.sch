@@ -29,7 +29,9 @@ T {sized at ss_cold for under
 1% of the branch (about 9 ohm)} 940 -230 0 0 0.2 0.2 {}
 T {Switch body control} 960 -40 0 0 0.2 0.2 {}
 T {bodies follow S when on
-and go to the rails when off} 960 0 0 0 0.2 0.2 {}
+and go to the rails when off;
+BP1 at L 4, since at L 0.35 it
+leaked 0.9 uA into S at 105 C} 960 0 0 0 0.2 0.2 {}
 T {Range driver} 400 -160 0 0 0.2 0.2 {}
 N 140 -380 180 -380 {lab=IN}
 N 220 -350 220 -330 {lab=D1}
@@ -136,7 +138,7 @@ C {devices/lab_pin.sym} 720 30 0 1 {name=l15 sig_type=std_logic lab=S}
 C {devices/lab_pin.sym} 660 140 0 0 {name=l16 sig_type=std_logic lab=RANGE}
 C {devices/lab_pin.sym} 720 190 0 1 {name=l17 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 770 140 0 1 {name=l18 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 860 -20 0 0 {name=BP1 W=4 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 860 -20 0 0 {name=BP1 W=4 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 860 140 2 1 {name=BP2 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_wire.sym} 910 -100 0 0 {name=l19 sig_type=std_logic lab=NW}
 C {devices/lab_pin.sym} 880 -70 0 1 {name=l20 sig_type=std_logic lab=S}

@@ -499,7 +499,7 @@ proc switch_mos {type name cx cy l gate body} {
 switch_mos pfet_01v8_lvt sp $xc 163.0 0.35 RANGE NW
 switch_mos nfet_01v8_lvt sn $xc 130.0 0.15 RB PW
 small_mos nfet_01v8_lvt bn1 $xc 114.5 2 0.15 S RB PW
-small_mos pfet_01v8_lvt bp1 $xc 101.0 4 0.35 S RANGE NW
+small_mos pfet_01v8_lvt bp1 $xc 101.0 4 4 S RANGE NW
 small_mos pfet_01v8 bp2 $xc 93.0 4 0.15 NW RB VDD
 small_mos pfet_01v8 dp $xc 86.0 2 0.15 RB RANGE VDD
 small_mos nfet_01v8 dn $xc 80.0 1 0.15 RB RANGE VSS
