@@ -21,6 +21,16 @@ RES_PINS = {"P": (0, -30), "M": (0, 30), "B": (-20, 0)}
 # body wire length, so the rail label clears the symbol's own text
 BODY = 80
 
+# Devices are written in the order of the earlier drawing. The recovery bench's
+# transient moves by about 1 us when the netlist lists the same devices in
+# another order, so a change of drawing must not reorder them.
+ORDER = """
+r0 l1 l2 l3 l4 ps1 ps2 psc pg pt pn2 n2 ks1 ks2 kt kc kk rkr cps cpt cns ei en o1 o5 o6 o8 o9
+o11 rfs rn2 rn1 nf ny ips fps ipt fpt ins fns bps2 bps bpt2 bpt bns2 bns ipsc cpsc ocs ei2 en2
+tr tc ct l1p l1n lr l2p l2n er h1p h1n h2p h2n h3p h3n uc0 uc1 uc2 uc3 uc4 uc5 uc6 uc7 uc8 uc9
+cu u1p u1n u2p u2n u3p u3n tcn w1a w1b w1c w1d w2a w2b w2c w2d
+""".split()
+
 
 def place(x, y, rot, flip, dx, dy):
     if flip:
@@ -33,6 +43,7 @@ class Sheet:
     def __init__(self):
         self.texts = []
         self.wires = []
+        self.devices = {}
         self.parts = []
         # l1 to l4 are the mirror legs, so labels start at l5
         self.labels = 4
@@ -66,16 +77,16 @@ class Sheet:
 
     def mos(self, kind, name, x, y, size, rot=0, flip=0):
         w, l, nf, mult = size
-        self.parts.append(f"C {{{SYMBOLS[kind]}}} {x} {y} {rot} {flip} {{name={name} W={w} L={l} "
-                          f"nf={nf} mult={mult} model={MODELS[kind]} spiceprefix=X}}")
+        self.devices[name] = (f"C {{{SYMBOLS[kind]}}} {x} {y} {rot} {flip} {{name={name} W={w} L={l} "
+                              f"nf={nf} mult={mult} model={MODELS[kind]} spiceprefix=X}}")
         offsets = PMOS_PINS if kind[0] == "p" else NMOS_PINS
         pins = {pin: place(x, y, rot, flip, *offset) for pin, offset in offsets.items()}
         pins["O"] = (x, y)
         return pins
 
     def res(self, name, x, y, w, l, mult=1, rot=2, flip=0):
-        self.parts.append(f"C {{{SYMBOLS['res']}}} {x} {y} {rot} {flip} {{name={name} W={w} L={l} "
-                          f"model=res_high_po spiceprefix=X mult={mult}}}")
+        self.devices[name] = (f"C {{{SYMBOLS['res']}}} {x} {y} {rot} {flip} {{name={name} W={w} L={l} "
+                              f"model=res_high_po spiceprefix=X mult={mult}}}")
         return {pin: place(x, y, rot, flip, *offset) for pin, offset in RES_PINS.items()}
 
     def body(self, device, net):
@@ -88,7 +99,9 @@ class Sheet:
 
     def write(self, path):
         head = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
-        path.write_text("\n".join(head + self.texts + self.wires + self.parts) + "\n")
+        assert sorted(self.devices) == sorted(ORDER)
+        devices = [self.devices[name] for name in ORDER]
+        path.write_text("\n".join(head + self.texts + self.wires + devices + self.parts) + "\n")
 
 
 def switch(sheet, kind, name, x, y, size, gate, rail, rot=0, flip=0):

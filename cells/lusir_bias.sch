@@ -561,6 +561,98 @@ N 1160 2560 1320 2560 {lab=NWIN}
 N 1320 2560 1320 2360 {lab=NWIN}
 N 1320 2360 1380 2360 {lab=NWIN}
 N 1800 2560 1920 2560 {lab=WIN}
+C {sky130_fd_pr/nfet_01v8.sym} 100 0 0 0 {name=r0 W=8 L=4 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 340 0 0 0 {name=l1 W=8 L=4 nf=1 mult=10 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 580 0 0 0 {name=l2 W=8 L=4 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 820 0 0 0 {name=l3 W=8 L=4 nf=1 mult=3 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1060 0 0 0 {name=l4 W=8 L=4 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 -320 0 0 {name=ps1 W=60 L=6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 -180 0 0 {name=ps2 W=10 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 580 -180 0 0 {name=psc W=4 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1060 -180 0 0 {name=pg W=4 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 820 -180 0 0 {name=pt W=40 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2040 -180 0 0 {name=pn2 W=4 L=1 nf=1 mult=2 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2040 0 0 0 {name=n2 W=5 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -320 0 0 {name=ks1 W=60 L=6 nf=1 mult=8 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -180 0 0 {name=ks2 W=10 L=0.5 nf=1 mult=8 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2680 -180 0 0 {name=kt W=40 L=8 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 0 0 0 {name=kc W=10 L=3 nf=1 mult=88 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2440 140 0 1 {name=kk W=120 L=6 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 2420 230 2 0 {name=rkr W=3 L=47 model=res_high_po spiceprefix=X mult=8}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 660 660 0 0 {name=cps W=600 L=20 nf=6 mult=2 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1480 660 0 0 {name=cpt W=600 L=20 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 660 0 0 {name=cns W=600 L=20 nf=6 mult=7 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 160 1030 0 0 {name=ei W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 160 1170 0 0 {name=en W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1160 0 0 {name=o1 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1160 0 0 {name=o5 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 1160 0 0 {name=o6 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1160 0 0 {name=o8 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 1160 0 0 {name=o9 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 1160 0 0 {name=o11 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -420 0 0 {name=rfs W=60 L=6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 -280 0 0 {name=rn2 W=10 L=1 nf=1 mult=20 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 -140 0 0 {name=rn1 W=10 L=1 nf=1 mult=20 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -140 0 0 {name=nf W=10 L=1 nf=1 mult=20 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 0 0 0 {name=ny W=8 L=4 nf=1 mult=20 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 180 480 2 1 {name=ips W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 200 580 2 0 {name=fps W=0.35 L=2620 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 480 2 1 {name=ipt W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1020 580 2 0 {name=fpt W=0.35 L=10480 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1820 480 2 1 {name=ins W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1840 580 2 0 {name=fns W=0.35 L=2880 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 480 2 1 {name=bps2 W=8 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 580 2 1 {name=bps W=2 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 480 2 1 {name=bpt2 W=8 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 580 2 1 {name=bpt W=2 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2080 480 2 1 {name=bns2 W=8 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2080 580 2 1 {name=bns W=2 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2680 480 2 1 {name=ipsc W=2 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2900 550 0 0 {name=cpsc W=600 L=10 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3080 620 0 0 {name=ocs W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1030 0 0 {name=ei2 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1170 0 0 {name=en2 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 160 1670 0 0 {name=tr W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 160 1530 0 0 {name=tc W=0.42 L=10 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 420 1600 0 0 {name=ct W=40 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 640 1370 0 0 {name=l1p W=0.42 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 640 1510 0 0 {name=l1n W=16 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 1370 0 0 {name=lr W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1160 1370 0 0 {name=l2p W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1160 1510 0 0 {name=l2n W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 1510 0 0 {name=er W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 640 1730 0 0 {name=h1p W=8 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 640 1870 0 0 {name=h1n W=0.42 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 880 1730 0 0 {name=h2p W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 880 1870 0 0 {name=h2n W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1120 1730 0 0 {name=h3p W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1120 1870 0 0 {name=h3n W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 180 2280 0 0 {name=uc0 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 180 2380 0 0 {name=uc1 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 180 2480 0 0 {name=uc2 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 180 2580 0 0 {name=uc3 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 180 2680 0 0 {name=uc4 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 180 2780 0 0 {name=uc5 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 180 2880 0 0 {name=uc6 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 180 2980 0 0 {name=uc7 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 180 3080 0 0 {name=uc8 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 180 3180 0 0 {name=uc9 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 3400 0 0 {name=cu W=120 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 760 3190 0 0 {name=u1p W=8 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 760 3330 0 0 {name=u1n W=0.42 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 3190 0 0 {name=u2p W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 3330 0 0 {name=u2n W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 3190 0 0 {name=u3p W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 3330 0 0 {name=u3n W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2680 620 2 1 {name=tcn W=4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 840 2360 0 0 {name=w1a W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 840 2480 0 0 {name=w1b W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 840 2640 0 0 {name=w1c W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1140 2640 0 0 {name=w1d W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1480 2360 0 0 {name=w2a W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1480 2480 0 0 {name=w2b W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1480 2640 0 0 {name=w2c W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1780 2640 0 0 {name=w2d W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/ipin.sym} -400 -590 0 0 {name=p1 lab=IBIAS sim_pinnumber=1}
 C {devices/ipin.sym} -400 -560 0 0 {name=p2 lab=EN sim_pinnumber=2}
 C {devices/iopin.sym} -400 -530 0 0 {name=p3 lab=VDD sim_pinnumber=3}
@@ -578,66 +670,46 @@ C {devices/opin.sym} -400 -200 0 0 {name=p14 lab=END sim_pinnumber=14}
 C {devices/opin.sym} -400 -170 0 0 {name=p15 lab=SET sim_pinnumber=15}
 C {devices/opin.sym} -400 -140 0 0 {name=p16 lab=HB sim_pinnumber=16}
 C {devices/ipin.sym} -400 -110 0 0 {name=p17 lab=VREF sim_pinnumber=17}
-C {sky130_fd_pr/nfet_01v8.sym} 100 0 0 0 {name=r0 W=8 L=4 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 50 0 1 {name=l5 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 200 0 0 1 {name=l6 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 340 0 0 0 {name=l1 W=8 L=4 nf=1 mult=10 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 360 50 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 440 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 580 0 0 0 {name=l2 W=8 L=4 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 600 50 0 1 {name=l9 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 680 0 0 1 {name=l10 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 820 0 0 0 {name=l3 W=8 L=4 nf=1 mult=3 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 840 50 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 920 0 0 1 {name=l12 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1060 0 0 0 {name=l4 W=8 L=4 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1080 50 0 1 {name=l13 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1160 0 0 1 {name=l14 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 0 0 0 {name=ny W=8 L=4 nf=1 mult=20 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 50 0 1 {name=l15 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1400 0 0 1 {name=l16 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 120 -120 0 1 {name=l17 sig_type=std_logic lab=IBIAS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 -180 0 0 {name=ps2 W=10 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 280 -180 0 0 {name=l18 sig_type=std_logic lab=PSC}
 C {devices/lab_pin.sym} 440 -180 0 1 {name=l19 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 -320 0 0 {name=ps1 W=60 L=6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 440 -320 0 1 {name=l20 sig_type=std_logic lab=VDD}
 C {devices/lab_wire.sym} 360 -250 0 0 {name=l21 sig_type=std_logic lab=PA}
 C {devices/lab_pin.sym} 440 -90 0 1 {name=l22 sig_type=std_logic lab=PSR}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 580 -180 0 0 {name=psc W=4 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 680 -180 0 1 {name=l23 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 680 -90 0 1 {name=l24 sig_type=std_logic lab=PSC}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 820 -180 0 0 {name=pt W=40 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 920 -180 0 1 {name=l25 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 920 -90 0 1 {name=l26 sig_type=std_logic lab=PTR}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1060 -180 0 0 {name=pg W=4 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1160 -180 0 1 {name=l27 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1160 -90 0 1 {name=l28 sig_type=std_logic lab=PG}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 -140 0 0 {name=rn1 W=10 L=1 nf=1 mult=20 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 -280 0 0 {name=rn2 W=10 L=1 nf=1 mult=20 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -420 0 0 {name=rfs W=60 L=6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1400 -140 0 1 {name=l29 sig_type=std_logic lab=RY}
 C {devices/lab_pin.sym} 1400 -280 0 1 {name=l30 sig_type=std_logic lab=RM}
 C {devices/lab_pin.sym} 1400 -420 0 1 {name=l31 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1240 -420 0 0 {name=l32 sig_type=std_logic lab=PSR}
 C {devices/lab_wire.sym} 1320 -220 0 0 {name=l33 sig_type=std_logic lab=RM}
 C {devices/lab_pin.sym} 1400 -340 0 1 {name=l34 sig_type=std_logic lab=NCR}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -140 0 0 {name=nf W=10 L=1 nf=1 mult=20 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1540 -140 0 0 {name=l35 sig_type=std_logic lab=VREF}
 C {devices/lab_pin.sym} 1700 -140 0 1 {name=l36 sig_type=std_logic lab=RY}
 C {devices/lab_wire.sym} 1380 -70 0 0 {name=l37 sig_type=std_logic lab=RY}
 C {devices/lab_pin.sym} 320 -520 0 0 {name=l38 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2040 -180 0 0 {name=pn2 W=4 L=1 nf=1 mult=2 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1980 -180 0 0 {name=l39 sig_type=std_logic lab=PG}
 C {devices/lab_pin.sym} 2140 -180 0 1 {name=l40 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2040 0 0 0 {name=n2 W=5 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2140 0 0 1 {name=l41 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2060 50 0 1 {name=l42 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2060 -230 0 1 {name=l43 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2140 -90 0 1 {name=l44 sig_type=std_logic lab=N2}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -320 0 0 {name=ks1 W=60 L=6 nf=1 mult=8 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -180 0 0 {name=ks2 W=10 L=0.5 nf=1 mult=8 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2680 -180 0 0 {name=kt W=40 L=8 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2340 -320 0 0 {name=l45 sig_type=std_logic lab=PSR}
 C {devices/lab_pin.sym} 2500 -320 0 1 {name=l46 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2340 -180 0 0 {name=l47 sig_type=std_logic lab=PSC}
@@ -646,176 +718,129 @@ C {devices/lab_pin.sym} 2620 -180 0 0 {name=l49 sig_type=std_logic lab=PTR}
 C {devices/lab_pin.sym} 2780 -180 0 1 {name=l50 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2420 -400 0 1 {name=l51 sig_type=std_logic lab=VDD}
 C {devices/lab_wire.sym} 2420 -250 0 0 {name=l52 sig_type=std_logic lab=KA}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 0 0 0 {name=kc W=10 L=3 nf=1 mult=88 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2340 0 0 0 {name=l53 sig_type=std_logic lab=NCR}
 C {devices/lab_pin.sym} 2500 0 0 1 {name=l54 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2440 140 0 1 {name=kk W=120 L=6 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2340 140 0 0 {name=l55 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 2700 20 0 0 {name=l56 sig_type=std_logic lab=NSR}
 C {devices/lab_wire.sym} 2420 70 0 0 {name=l57 sig_type=std_logic lab=KB}
-C {sky130_fd_pr/res_high_po.sym} 2420 230 2 0 {name=rkr W=3 L=47 model=res_high_po spiceprefix=X mult=8}
 C {devices/lab_wire.sym} 2420 185 0 0 {name=l58 sig_type=std_logic lab=KSR}
 C {devices/lab_pin.sym} 2420 280 0 1 {name=l59 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2480 230 0 1 {name=l60 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 100 420 0 0 {name=l61 sig_type=std_logic lab=PSR}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 180 480 2 1 {name=ips W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 480 0 0 {name=l62 sig_type=std_logic lab=END}
 C {devices/lab_pin.sym} 280 480 0 1 {name=l63 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 200 580 2 0 {name=fps W=0.35 L=2620 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_wire.sym} 200 530 0 0 {name=l64 sig_type=std_logic lab=PSI}
 C {devices/lab_pin.sym} 260 580 0 1 {name=l65 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 480 2 1 {name=bps2 W=8 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 380 480 0 0 {name=l66 sig_type=std_logic lab=END}
 C {devices/lab_pin.sym} 540 480 0 1 {name=l67 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 580 2 1 {name=bps W=2 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 380 580 0 0 {name=l68 sig_type=std_logic lab=WIN}
 C {devices/lab_pin.sym} 540 580 0 1 {name=l69 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 460 530 0 0 {name=l70 sig_type=std_logic lab=PSB}
 C {devices/lab_pin.sym} 140 660 0 0 {name=l71 sig_type=std_logic lab=PS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 660 660 0 0 {name=cps W=600 L=20 nf=6 mult=2 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 760 610 0 1 {name=l72 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 920 420 0 0 {name=l73 sig_type=std_logic lab=PTR}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 480 2 1 {name=ipt W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 940 480 0 0 {name=l74 sig_type=std_logic lab=END}
 C {devices/lab_pin.sym} 1100 480 0 1 {name=l75 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1020 580 2 0 {name=fpt W=0.35 L=10480 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_wire.sym} 1020 530 0 0 {name=l76 sig_type=std_logic lab=PTI}
 C {devices/lab_pin.sym} 1080 580 0 1 {name=l77 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 480 2 1 {name=bpt2 W=8 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1200 480 0 0 {name=l78 sig_type=std_logic lab=END}
 C {devices/lab_pin.sym} 1360 480 0 1 {name=l79 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 580 2 1 {name=bpt W=2 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1200 580 0 0 {name=l80 sig_type=std_logic lab=WIN}
 C {devices/lab_pin.sym} 1360 580 0 1 {name=l81 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 1280 530 0 0 {name=l82 sig_type=std_logic lab=PTB}
 C {devices/lab_pin.sym} 960 660 0 0 {name=l83 sig_type=std_logic lab=PT}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1480 660 0 0 {name=cpt W=600 L=20 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1580 610 0 1 {name=l84 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1740 420 0 0 {name=l85 sig_type=std_logic lab=NSR}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1820 480 2 1 {name=ins W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1760 480 0 0 {name=l86 sig_type=std_logic lab=END}
 C {devices/lab_pin.sym} 1920 480 0 1 {name=l87 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1840 580 2 0 {name=fns W=0.35 L=2880 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_wire.sym} 1840 530 0 0 {name=l88 sig_type=std_logic lab=NSI}
 C {devices/lab_pin.sym} 1900 580 0 1 {name=l89 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2080 480 2 1 {name=bns2 W=8 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2020 480 0 0 {name=l90 sig_type=std_logic lab=END}
 C {devices/lab_pin.sym} 2180 480 0 1 {name=l91 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2080 580 2 1 {name=bns W=2 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2020 580 0 0 {name=l92 sig_type=std_logic lab=WIN}
 C {devices/lab_pin.sym} 2180 580 0 1 {name=l93 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 2100 530 0 0 {name=l94 sig_type=std_logic lab=NSB}
 C {devices/lab_pin.sym} 1780 660 0 0 {name=l95 sig_type=std_logic lab=NS}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 660 0 0 {name=cns W=600 L=20 nf=6 mult=7 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 710 0 1 {name=l96 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2700 420 0 1 {name=l97 sig_type=std_logic lab=PSC}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2680 480 2 1 {name=ipsc W=2 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2620 480 0 0 {name=l98 sig_type=std_logic lab=ENI}
 C {devices/lab_pin.sym} 2780 480 0 1 {name=l99 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2680 620 2 1 {name=tcn W=4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2620 620 0 0 {name=l100 sig_type=std_logic lab=ENI}
 C {devices/lab_pin.sym} 2780 620 0 1 {name=l101 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 2800 550 0 0 {name=l102 sig_type=std_logic lab=PSH}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2900 550 0 0 {name=cpsc W=600 L=10 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3000 500 0 1 {name=l103 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 3080 620 0 0 {name=ocs W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3020 620 0 0 {name=l104 sig_type=std_logic lab=ENI}
 C {devices/lab_pin.sym} 3180 620 0 1 {name=l105 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 3100 570 0 1 {name=l106 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2640 700 0 0 {name=l107 sig_type=std_logic lab=PCG}
 C {devices/lab_pin.sym} 40 1100 0 0 {name=l108 sig_type=std_logic lab=EN}
-C {sky130_fd_pr/pfet_01v8.sym} 160 1030 0 0 {name=ei W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 160 1170 0 0 {name=en W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 180 980 0 1 {name=l109 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 180 1220 0 1 {name=l110 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 260 1030 0 1 {name=l111 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 260 1170 0 1 {name=l112 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1030 0 0 {name=ei2 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1170 0 0 {name=en2 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 980 0 1 {name=l113 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 420 1220 0 1 {name=l114 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 500 1030 0 1 {name=l115 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 500 1170 0 1 {name=l116 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 320 1100 0 0 {name=l117 sig_type=std_logic lab=ENB}
 C {devices/lab_pin.sym} 500 1100 0 1 {name=l118 sig_type=std_logic lab=ENI}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1160 0 0 {name=o1 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 840 1160 0 0 {name=l119 sig_type=std_logic lab=ENB}
 C {devices/lab_pin.sym} 1000 1160 0 1 {name=l120 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 920 1110 0 1 {name=l121 sig_type=std_logic lab=IBIAS}
 C {devices/lab_pin.sym} 920 1210 0 1 {name=l122 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1160 0 0 {name=o5 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1140 1160 0 0 {name=l123 sig_type=std_logic lab=ENB}
 C {devices/lab_pin.sym} 1300 1160 0 1 {name=l124 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1220 1110 0 1 {name=l125 sig_type=std_logic lab=N2}
 C {devices/lab_pin.sym} 1220 1210 0 1 {name=l126 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 1160 0 0 {name=o6 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1440 1160 0 0 {name=l127 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} 1600 1160 0 1 {name=l128 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1520 1110 0 1 {name=l129 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1520 1210 0 1 {name=l130 sig_type=std_logic lab=PSR}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 1160 0 0 {name=o8 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1740 1160 0 0 {name=l131 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} 1900 1160 0 1 {name=l132 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1820 1110 0 1 {name=l133 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1820 1210 0 1 {name=l134 sig_type=std_logic lab=PSC}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 1160 0 0 {name=o9 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2040 1160 0 0 {name=l135 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} 2200 1160 0 1 {name=l136 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2120 1110 0 1 {name=l137 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2120 1210 0 1 {name=l138 sig_type=std_logic lab=PTR}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 1160 0 0 {name=o11 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2340 1160 0 0 {name=l139 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} 2500 1160 0 1 {name=l140 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2420 1110 0 1 {name=l141 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2420 1210 0 1 {name=l142 sig_type=std_logic lab=PG}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 160 1530 0 0 {name=tc W=0.42 L=10 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 100 1530 0 0 {name=l143 sig_type=std_logic lab=PG}
 C {devices/lab_pin.sym} 260 1530 0 1 {name=l144 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 180 1480 0 1 {name=l145 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 160 1670 0 0 {name=tr W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 100 1670 0 0 {name=l146 sig_type=std_logic lab=ENB}
 C {devices/lab_pin.sym} 260 1670 0 1 {name=l147 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 180 1720 0 1 {name=l148 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 420 1600 0 0 {name=ct W=40 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 1650 0 1 {name=l149 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 260 1600 0 0 {name=l150 sig_type=std_logic lab=T}
-C {sky130_fd_pr/pfet_01v8.sym} 640 1370 0 0 {name=l1p W=0.42 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 640 1510 0 0 {name=l1n W=16 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 660 1320 0 1 {name=l151 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 660 1560 0 1 {name=l152 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 740 1370 0 1 {name=l153 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 740 1510 0 1 {name=l154 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 900 1370 0 0 {name=lr W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 840 1370 0 0 {name=l155 sig_type=std_logic lab=ENI}
 C {devices/lab_pin.sym} 1000 1370 0 1 {name=l156 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 920 1320 0 1 {name=l157 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1160 1370 0 0 {name=l2p W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1160 1510 0 0 {name=l2n W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1180 1320 0 1 {name=l158 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1180 1560 0 1 {name=l159 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1260 1370 0 1 {name=l160 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1260 1510 0 1 {name=l161 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 1080 1440 0 0 {name=l162 sig_type=std_logic lab=LB}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 1510 0 0 {name=er W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1380 1510 0 0 {name=l163 sig_type=std_logic lab=ENB}
 C {devices/lab_pin.sym} 1540 1510 0 1 {name=l164 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1460 1560 0 1 {name=l165 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1580 1440 0 1 {name=l166 sig_type=std_logic lab=END}
-C {sky130_fd_pr/pfet_01v8.sym} 640 1730 0 0 {name=h1p W=8 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 640 1870 0 0 {name=h1n W=0.42 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 660 1680 0 1 {name=l167 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 660 1920 0 1 {name=l168 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 740 1730 0 1 {name=l169 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 740 1870 0 1 {name=l170 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 880 1730 0 0 {name=h2p W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 880 1870 0 0 {name=h2n W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 900 1680 0 1 {name=l171 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 900 1920 0 1 {name=l172 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 980 1730 0 1 {name=l173 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 980 1870 0 1 {name=l174 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 720 1800 0 0 {name=l175 sig_type=std_logic lab=H1}
-C {sky130_fd_pr/pfet_01v8.sym} 1120 1730 0 0 {name=h3p W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1120 1870 0 0 {name=h3n W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1140 1680 0 1 {name=l176 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1140 1920 0 1 {name=l177 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1220 1730 0 1 {name=l178 sig_type=std_logic lab=VDD}
@@ -823,54 +848,33 @@ C {devices/lab_pin.sym} 1220 1870 0 1 {name=l179 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 960 1800 0 0 {name=l180 sig_type=std_logic lab=SET}
 C {devices/lab_pin.sym} 1260 1800 0 1 {name=l181 sig_type=std_logic lab=HB}
 C {devices/lab_pin.sym} 160 2220 0 0 {name=l182 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 180 2280 0 0 {name=uc0 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 180 2380 0 0 {name=uc1 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_wire.sym} 200 2330 0 0 {name=l183 sig_type=std_logic lab=U1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 180 2480 0 0 {name=uc2 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_wire.sym} 200 2430 0 0 {name=l184 sig_type=std_logic lab=U2}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 180 2580 0 0 {name=uc3 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_wire.sym} 200 2530 0 0 {name=l185 sig_type=std_logic lab=U3}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 180 2680 0 0 {name=uc4 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_wire.sym} 200 2630 0 0 {name=l186 sig_type=std_logic lab=U4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 180 2780 0 0 {name=uc5 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_wire.sym} 200 2730 0 0 {name=l187 sig_type=std_logic lab=U5}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 180 2880 0 0 {name=uc6 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_wire.sym} 200 2830 0 0 {name=l188 sig_type=std_logic lab=U6}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 180 2980 0 0 {name=uc7 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_wire.sym} 200 2930 0 0 {name=l189 sig_type=std_logic lab=U7}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 180 3080 0 0 {name=uc8 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_wire.sym} 200 3030 0 0 {name=l190 sig_type=std_logic lab=U8}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 180 3180 0 0 {name=uc9 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_wire.sym} 200 3130 0 0 {name=l191 sig_type=std_logic lab=U9}
 C {devices/lab_pin.sym} 120 3220 0 0 {name=l192 sig_type=std_logic lab=PG}
 C {devices/lab_wire.sym} 200 3235 0 0 {name=l193 sig_type=std_logic lab=U}
-C {sky130_fd_pr/nfet_01v8.sym} 400 3400 0 0 {name=cu W=120 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 500 3450 0 1 {name=l194 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 760 3190 0 0 {name=u1p W=8 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 760 3330 0 0 {name=u1n W=0.42 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 780 3140 0 1 {name=l195 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 780 3380 0 1 {name=l196 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 860 3190 0 1 {name=l197 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 860 3330 0 1 {name=l198 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 3190 0 0 {name=u2p W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 3330 0 0 {name=u2n W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 3140 0 1 {name=l199 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1020 3380 0 1 {name=l200 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1100 3190 0 1 {name=l201 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1100 3330 0 1 {name=l202 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 840 3260 0 0 {name=l203 sig_type=std_logic lab=U1B}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 3190 0 0 {name=u3p W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 3330 0 0 {name=u3n W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 3140 0 1 {name=l204 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1260 3380 0 1 {name=l205 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1340 3190 0 1 {name=l206 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1340 3330 0 1 {name=l207 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 1080 3260 0 0 {name=l208 sig_type=std_logic lab=P2}
 C {devices/lab_pin.sym} 1340 3260 0 1 {name=l209 sig_type=std_logic lab=P2B}
-C {sky130_fd_pr/pfet_01v8.sym} 840 2360 0 0 {name=w1a W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 840 2480 0 0 {name=w1b W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 840 2640 0 0 {name=w1c W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 2640 0 0 {name=w1d W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 2310 0 1 {name=l210 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 940 2360 0 1 {name=l211 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 940 2480 0 1 {name=l212 sig_type=std_logic lab=VDD}
@@ -882,10 +886,6 @@ C {devices/lab_pin.sym} 1160 2690 0 1 {name=l217 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 800 2480 0 0 {name=l218 sig_type=std_logic lab=P2B}
 C {devices/lab_pin.sym} 1080 2640 0 0 {name=l219 sig_type=std_logic lab=P2B}
 C {devices/lab_pin.sym} 700 2360 0 0 {name=l220 sig_type=std_logic lab=HB}
-C {sky130_fd_pr/pfet_01v8.sym} 1480 2360 0 0 {name=w2a W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1480 2480 0 0 {name=w2b W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1480 2640 0 0 {name=w2c W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1780 2640 0 0 {name=w2d W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 2310 0 1 {name=l221 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1580 2360 0 1 {name=l222 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1580 2480 0 1 {name=l223 sig_type=std_logic lab=VDD}

@@ -227,18 +227,6 @@ C {devices/lab_pin.sym} 180 150 0 1 {name=l10 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 260 100 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 100 100 0 0 {name=l12 sig_type=std_logic lab=N2}
 C {devices/lab_wire.sym} 300 -120 0 0 {name=l13 sig_type=std_logic lab=VREFD}
-C {sky130_fd_pr/res_high_po.sym} 400 -60 2 0 {name=fv W=0.35 L=8000 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 460 -60 0 1 {name=l14 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 520 220 0 0 {name=cv W=240 L=10 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 280 0 1 {name=l15 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 860 140 0 1 {name=l16 sig_type=std_logic lab=VREF}
-C {sky130_fd_pr/nfet_01v8.sym} 740 -60 2 1 {name=bv2 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 680 -60 0 0 {name=l17 sig_type=std_logic lab=END}
-C {devices/lab_pin.sym} 840 -60 0 1 {name=l18 sig_type=std_logic lab=VSS}
-C {devices/lab_wire.sym} 760 10 0 0 {name=l19 sig_type=std_logic lab=VB}
-C {sky130_fd_pr/nfet_01v8.sym} 740 80 2 1 {name=bv W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 680 80 0 0 {name=l20 sig_type=std_logic lab=HB}
-C {devices/lab_pin.sym} 840 80 0 1 {name=l21 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 -300 0 0 {name=ra W=60 L=6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -350 0 1 {name=l22 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1080 -300 0 1 {name=l23 sig_type=std_logic lab=VDD}
@@ -255,13 +243,10 @@ C {devices/lab_wire.sym} 1000 50 0 0 {name=l31 sig_type=std_logic lab=RD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 980 120 0 0 {name=rd W=10 L=1 nf=1 mult=8 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1000 170 0 1 {name=l32 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1080 120 0 1 {name=l33 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1620 -300 0 1 {name=l1 W=20 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1600 -350 0 1 {name=l34 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1500 -300 0 0 {name=l35 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1980 -300 0 0 {name=l2 W=20 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2000 -350 0 1 {name=l36 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2080 -300 0 1 {name=l37 sig_type=std_logic lab=VDD}
-C {devices/lab_wire.sym} 1680 -240 0 0 {name=l38 sig_type=std_logic lab=DA}
+C {sky130_fd_pr/nfet_01v8.sym} 1780 -20 0 0 {name=t W=5 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1670 -20 0 0 {name=l45 sig_type=std_logic lab=N2}
+C {devices/lab_pin.sym} 1800 30 0 1 {name=l46 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1880 -20 0 1 {name=l47 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1580 -160 0 0 {name=i1 W=40 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1680 -160 0 1 {name=l39 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1520 -160 0 0 {name=l40 sig_type=std_logic lab=VREF}
@@ -270,16 +255,15 @@ C {devices/lab_pin.sym} 1870 -160 0 0 {name=l41 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2080 -160 0 1 {name=l42 sig_type=std_logic lab=FVI}
 C {devices/lab_wire.sym} 2080 -230 0 0 {name=l43 sig_type=std_logic lab=E}
 C {devices/lab_wire.sym} 1800 -100 0 0 {name=l44 sig_type=std_logic lab=TAIL}
-C {sky130_fd_pr/nfet_01v8.sym} 1780 -20 0 0 {name=t W=5 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1670 -20 0 0 {name=l45 sig_type=std_logic lab=N2}
-C {devices/lab_pin.sym} 1800 30 0 1 {name=l46 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1880 -20 0 1 {name=l47 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1620 -300 0 1 {name=l1 W=20 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1600 -350 0 1 {name=l34 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1500 -300 0 0 {name=l35 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1980 -300 0 0 {name=l2 W=20 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2000 -350 0 1 {name=l36 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2080 -300 0 1 {name=l37 sig_type=std_logic lab=VDD}
+C {devices/lab_wire.sym} 1680 -240 0 0 {name=l38 sig_type=std_logic lab=DA}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2160 -200 0 0 {name=ce model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2160 -150 0 1 {name=l48 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2360 -200 0 0 {name=oe W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2300 -200 0 0 {name=l49 sig_type=std_logic lab=ENB}
-C {devices/lab_pin.sym} 2380 -150 0 1 {name=l50 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2460 -200 0 1 {name=l51 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2640 -300 0 0 {name=ib W=4 L=1 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2660 -350 0 1 {name=l52 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2740 -300 0 1 {name=l53 sig_type=std_logic lab=VDD}
@@ -291,12 +275,17 @@ C {devices/lab_pin.sym} 2580 -20 0 0 {name=l56 sig_type=std_logic lab=SGI}
 C {devices/lab_pin.sym} 2660 30 0 1 {name=l57 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2740 -20 0 1 {name=l58 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 2760 -230 0 0 {name=l59 sig_type=std_logic lab=F}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2860 -200 0 0 {name=cf model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2860 -150 0 1 {name=l60 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2360 -200 0 0 {name=oe W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2300 -200 0 0 {name=l49 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 2380 -150 0 1 {name=l50 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2460 -200 0 1 {name=l51 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 3060 -200 0 0 {name=of W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3000 -200 0 0 {name=l61 sig_type=std_logic lab=ENB}
 C {devices/lab_pin.sym} 3080 -150 0 1 {name=l62 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3160 -200 0 1 {name=l63 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 3000 250 2 0 {name=rg W=1 L=126 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3060 250 0 1 {name=l75 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3000 310 0 1 {name=l76 sig_type=std_logic lab=IN}
 C {sky130_fd_pr/res_high_po.sym} 3320 -200 2 0 {name=rl W=1 L=105 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 3380 -200 0 1 {name=l64 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3540 -200 0 0 {name=cl model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
@@ -306,6 +295,20 @@ C {devices/lab_pin.sym} 3320 -60 0 0 {name=l66 sig_type=std_logic lab=N2}
 C {devices/lab_pin.sym} 3400 -10 0 1 {name=l67 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3480 -60 0 1 {name=l68 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 2730 -90 0 0 {name=l69 sig_type=std_logic lab=GB}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2860 -200 0 0 {name=cf model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2860 -150 0 1 {name=l60 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 400 -60 2 0 {name=fv W=0.35 L=8000 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 460 -60 0 1 {name=l14 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 520 220 0 0 {name=cv W=240 L=10 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 280 0 1 {name=l15 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 860 140 0 1 {name=l16 sig_type=std_logic lab=VREF}
+C {sky130_fd_pr/nfet_01v8.sym} 740 -60 2 1 {name=bv2 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 680 -60 0 0 {name=l17 sig_type=std_logic lab=END}
+C {devices/lab_pin.sym} 840 -60 0 1 {name=l18 sig_type=std_logic lab=VSS}
+C {devices/lab_wire.sym} 760 10 0 0 {name=l19 sig_type=std_logic lab=VB}
+C {sky130_fd_pr/nfet_01v8.sym} 740 80 2 1 {name=bv W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 680 80 0 0 {name=l20 sig_type=std_logic lab=HB}
+C {devices/lab_pin.sym} 840 80 0 1 {name=l21 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2840 130 2 1 {name=sbn W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2780 130 0 0 {name=l70 sig_type=std_logic lab=SET}
 C {devices/lab_pin.sym} 2940 130 0 1 {name=l71 sig_type=std_logic lab=VSS}
@@ -313,6 +316,3 @@ C {sky130_fd_pr/pfet_01v8.sym} 3120 130 0 0 {name=sbp W=4 L=0.15 nf=1 mult=1 mod
 C {devices/lab_pin.sym} 3060 130 0 0 {name=l72 sig_type=std_logic lab=HB}
 C {devices/lab_pin.sym} 3220 130 0 1 {name=l73 sig_type=std_logic lab=VDD}
 C {devices/lab_wire.sym} 2930 190 0 0 {name=l74 sig_type=std_logic lab=GBS}
-C {sky130_fd_pr/res_high_po.sym} 3000 250 2 0 {name=rg W=1 L=126 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3060 250 0 1 {name=l75 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 3000 310 0 1 {name=l76 sig_type=std_logic lab=IN}

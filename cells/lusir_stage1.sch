@@ -123,23 +123,12 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 160 -20 0 0 {name=msc W=10 L=0.5 nf=1 mult=96
 C {devices/lab_pin.sym} 260 -20 0 1 {name=l5 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 100 -20 0 0 {name=l6 sig_type=std_logic lab=PCG}
 C {devices/lab_wire.sym} 180 50 0 0 {name=l7 sig_type=std_logic lab=SCD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 160 120 0 0 {name=ss W=10 L=0.15 nf=1 mult=150 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 260 120 0 1 {name=l8 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 100 120 0 0 {name=l9 sig_type=std_logic lab=ENI}
-C {devices/lab_pin.sym} 100 220 0 0 {name=l10 sig_type=std_logic lab=S}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -300 0 0 {name=sf W=10 L=0.5 nf=1 mult=80 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 800 -300 0 1 {name=l11 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 640 -300 0 0 {name=l12 sig_type=std_logic lab=ENB}
-C {devices/lab_wire.sym} 720 -230 0 0 {name=l13 sig_type=std_logic lab=VDF}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -160 0 0 {name=mfs W=60 L=6 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 800 -160 0 1 {name=l14 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 640 -160 0 0 {name=l15 sig_type=std_logic lab=PS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -20 0 0 {name=ml W=10 L=1 nf=1 mult=80 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 800 -20 0 1 {name=l16 sig_type=std_logic lab=S}
 C {devices/lab_wire.sym} 1000 -90 0 0 {name=l17 sig_type=std_logic lab=NCL}
-C {sky130_fd_pr/pfet_01v8.sym} 1140 -300 0 0 {name=mx W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1240 -300 0 1 {name=l18 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1080 -300 0 0 {name=l19 sig_type=std_logic lab=ENI}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -230 0 0 {name=mt W=40 L=8 nf=1 mult=50 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1400 -230 0 1 {name=l20 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1240 -230 0 0 {name=l21 sig_type=std_logic lab=PT}
@@ -147,10 +136,6 @@ C {devices/lab_pin.sym} 1440 -160 0 1 {name=l22 sig_type=std_logic lab=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 -90 0 0 {name=mc W=10 L=3 nf=1 mult=144 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 -90 0 1 {name=l23 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1440 -20 0 1 {name=l24 sig_type=std_logic lab=D1}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 50 0 0 {name=sk W=10 L=0.15 nf=1 mult=50 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1400 50 0 1 {name=l25 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1240 50 0 0 {name=l26 sig_type=std_logic lab=ENI}
-C {devices/lab_wire.sym} 1320 120 0 0 {name=l27 sig_type=std_logic lab=KD}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 190 0 0 {name=mk W=120 L=6 nf=1 mult=100 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 190 0 1 {name=l28 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1240 190 0 0 {name=l29 sig_type=std_logic lab=NS}
@@ -158,3 +143,18 @@ C {devices/lab_wire.sym} 1320 255 0 0 {name=l30 sig_type=std_logic lab=KS}
 C {sky130_fd_pr/res_high_po.sym} 1320 320 2 0 {name=rk W=3 L=47 model=res_high_po spiceprefix=X mult=100}
 C {devices/lab_pin.sym} 1320 380 0 1 {name=l31 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1380 320 0 1 {name=l32 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1140 -300 0 0 {name=mx W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1240 -300 0 1 {name=l18 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1080 -300 0 0 {name=l19 sig_type=std_logic lab=ENI}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 160 120 0 0 {name=ss W=10 L=0.15 nf=1 mult=150 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 260 120 0 1 {name=l8 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 100 120 0 0 {name=l9 sig_type=std_logic lab=ENI}
+C {devices/lab_pin.sym} 100 220 0 0 {name=l10 sig_type=std_logic lab=S}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 50 0 0 {name=sk W=10 L=0.15 nf=1 mult=50 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1400 50 0 1 {name=l25 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1240 50 0 0 {name=l26 sig_type=std_logic lab=ENI}
+C {devices/lab_wire.sym} 1320 120 0 0 {name=l27 sig_type=std_logic lab=KD}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -300 0 0 {name=sf W=10 L=0.5 nf=1 mult=80 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 800 -300 0 1 {name=l11 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 640 -300 0 0 {name=l12 sig_type=std_logic lab=ENB}
+C {devices/lab_wire.sym} 720 -230 0 0 {name=l13 sig_type=std_logic lab=VDF}

@@ -104,20 +104,15 @@ C {devices/ipin.sym} -260 -280 0 0 {name=p5 lab=N2 sim_pinnumber=5}
 C {devices/ipin.sym} -260 -250 0 0 {name=p6 lab=ENB sim_pinnumber=6}
 C {devices/ipin.sym} -260 -220 0 0 {name=p7 lab=END sim_pinnumber=7}
 C {devices/lab_pin.sym} 100 -180 0 0 {name=l1 sig_type=std_logic lab=X}
-C {sky130_fd_pr/pfet_01v8.sym} 460 -300 0 0 {name=sd W=10 L=0.35 nf=1 mult=300 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 480 -360 0 1 {name=l2 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 560 -300 0 1 {name=l3 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 400 -300 0 0 {name=l4 sig_type=std_logic lab=ENB}
-C {devices/lab_wire.sym} 480 -240 0 0 {name=l5 sig_type=std_logic lab=VDR}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 -180 0 0 {name=MD W=20 L=1 nf=1 mult=120 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 560 -180 0 1 {name=l6 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 620 -80 0 1 {name=l7 sig_type=std_logic lab=OUT}
 C {sky130_fd_pr/nfet_01v8.sym} 460 20 0 0 {name=MK W=5 L=1 nf=1 mult=88 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 480 70 0 1 {name=l8 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 560 20 0 1 {name=l9 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_generic_po.sym} 320 -40 0 0 {name=RZ W=2 L=4 mult=1 model=res_generic_po spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 320 -140 2 1 {name=CC W=27 L=27 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_wire.sym} 320 -90 0 0 {name=l10 sig_type=std_logic lab=Z}
-C {sky130_fd_pr/res_generic_po.sym} 320 -40 0 0 {name=RZ W=2 L=4 mult=1 model=res_generic_po spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -40 0 0 {name=CK W=27 L=27 MF=20 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_wire.sym} 320 20 0 0 {name=l11 sig_type=std_logic lab=KG}
 C {sky130_fd_pr/res_high_po.sym} 300 200 2 0 {name=RK W=0.35 L=300 model=res_high_po spiceprefix=X mult=1}
@@ -127,10 +122,15 @@ C {devices/lab_pin.sym} 600 200 0 1 {name=l13 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 200 0 0 {name=DK2 W=20 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 800 200 0 1 {name=l14 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1060 150 0 1 {name=l15 sig_type=std_logic lab=N2}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 200 0 0 {name=kn W=4 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 920 200 0 0 {name=l16 sig_type=std_logic lab=END}
-C {devices/lab_pin.sym} 1080 200 0 1 {name=l17 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1160 300 0 0 {name=MKO W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 300 0 0 {name=l18 sig_type=std_logic lab=ENB}
 C {devices/lab_pin.sym} 1180 350 0 1 {name=l19 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1260 300 0 1 {name=l20 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 460 -300 0 0 {name=sd W=10 L=0.35 nf=1 mult=300 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 480 -360 0 1 {name=l2 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 560 -300 0 1 {name=l3 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 400 -300 0 0 {name=l4 sig_type=std_logic lab=ENB}
+C {devices/lab_wire.sym} 480 -240 0 0 {name=l5 sig_type=std_logic lab=VDR}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 200 0 0 {name=kn W=4 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 920 200 0 0 {name=l16 sig_type=std_logic lab=END}
+C {devices/lab_pin.sym} 1080 200 0 1 {name=l17 sig_type=std_logic lab=VDD}
