@@ -578,7 +578,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -180 0 0 {name=ks2 W=10 L=0.5 nf=1 mult=
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2680 -180 0 0 {name=kt W=40 L=8 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 0 0 0 {name=kc W=10 L=3 nf=1 mult=88 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2440 140 0 1 {name=kk W=120 L=6 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 2420 230 2 0 {name=rkr W=3 L=47 model=res_high_po spiceprefix=X mult=8}
+C {sky130_fd_pr/res_high_po.sym} 2420 230 2 0 {name=rkr W=3 L=78 model=res_high_po spiceprefix=X mult=8}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 660 660 0 0 {name=cps W=600 L=20 nf=6 mult=2 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1480 660 0 0 {name=cpt W=600 L=20 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2300 660 0 0 {name=cns W=600 L=20 nf=6 mult=7 model=nfet_01v8 spiceprefix=X}
