@@ -28,7 +28,7 @@ ORDER = """
 r0 l1 l2 l3 l4 ps1 ps2 psc pg pt pn2 n2 ks1 ks2 kt kc kk rkr cps cpt cns ei en o1 o5 o6 o8 o9
 o11 rfs rn2 rn1 nf ny ips fps ipt fpt ins fns bps2 bps bpt2 bpt bns2 bns ipsc cpsc ocs ei2 en2
 tr tc ct l1p l1n lr l2p l2n er h1p h1n h2p h2n h3p h3n uc0 uc1 uc2 uc3 uc4 uc5 uc6 uc7 uc8 uc9
-cu u1p u1n u2p u2n u3p u3n tcn w1a w1b w1c w1d w2a w2b w2c w2d
+cu u1p u1n u2p u2n u3p u3n tcn w1a w1b w1c w1d w2a w2b w2c w2d qns2 qns w3p w3n
 """.split()
 
 
@@ -368,6 +368,18 @@ for index, (reference, line, series, inner, resistor, length, bypass, middle, ta
     sheet.wire(line, second["D"], (b, Y + 240))
     sheet.lead((a, Y + 240), -60, 0, line)
     moscap(sheet, kind, name, c, Y + 240, size, rail)
+    if line == "NS":
+        # NS sits 0.93 V up at ss_hot, where an NMOS with its gate at 1.62 V barely
+        # conducts. PS and PT take no PMOS half: their references are clamped to
+        # VDD while EN is low, and a low-Vt PMOS there leaks into the held line.
+        d = b + 100
+        upper = switch(sheet, "plvt", "qns2", d - 20, Y + 420, (8, 0.35, 1, 1), "LB", "VDD", rot=2, flip=1)
+        lower = switch(sheet, "plvt", "qns", d - 20, Y + 540, (4, 0.35, 1, 1), "WINB", "VDD", rot=2, flip=1)
+        # rotated PMOS: drain at the top, source at the bottom
+        sheet.lead(upper["D"], 0, -20, reference)
+        sheet.wire(middle, upper["S"], lower["D"])
+        sheet.name(upper["S"][0], (upper["S"][1] + lower["D"][1]) // 2, middle)
+        sheet.lead(lower["S"], 0, 20, line)
 sheet.text(60, Y + 330, "NMOS switches throughout; only the line-side switch (W 2) and, through the resistor, the series\n"
            "switch (W 0.42) touch a held line, so the reference side is wide for speed; gate at VSS and both\n"
            "ends above it while off, so a held line loses charge by junction leakage only")
@@ -525,6 +537,11 @@ sheet.lead(into, -40, 0, "HB")
 into, win = nor(sheet, 1480, Y, ("w2a", "w2b", "w2c", "w2d"), "NWIN", "ENB", "WIN", "WO2")
 sheet.wire("NWIN", nwin, (nwin[0] + 160, Y), (nwin[0] + 160, Y - 200), into)
 sheet.name(nwin[0] + 80, Y, "NWIN")
-sheet.lead(win, 120, 0, "WIN")
+sheet.wire("WIN", win, (win[0] + 200, Y))
+into, winb = inverter(sheet, win[0] + 260, Y, ("w3p", "pfet", (2, 0.15, 1, 1)), ("w3n", "nfet", (1, 0.15, 1, 1)), "WIN", "WINB")
+sheet.wire("WIN", (win[0] + 200, Y), into)
+sheet.lead((win[0] + 100, Y), 0, -60, "WIN")
+sheet.lead(winb, 80, 0, "WINB")
+sheet.text(win[0] + 180, Y + 140, "WINB and LB drive the PMOS halves of NS's bypass")
 
 sheet.write(OUTPUT)

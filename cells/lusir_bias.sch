@@ -76,6 +76,7 @@ long bypass} 60 2100 0 0 0.2 0.2 {}
 T {Bypass gate} 700 2220 0 0 0.3 0.3 {}
 T {WIN = ENI and (HB or P2B): one line-side switch a line, open whenever EN is low,
 so only two small diffusions touch a held line} 700 2260 0 0 0.2 0.2 {}
+T {WINB and LB drive the PMOS halves of NS's bypass} 1980 2700 0 0 0.2 0.2 {}
 N 120 30 120 50 {lab=VSS}
 N 120 0 200 0 {lab=VSS}
 N 80 0 80 70 {lab=IBIAS}
@@ -271,6 +272,13 @@ N 2320 690 2400 690 {lab=VSS}
 N 2400 630 2400 660 {lab=VSS}
 N 2400 660 2400 690 {lab=VSS}
 N 2400 690 2400 710 {lab=VSS}
+N 2160 840 2120 840 {lab=LB}
+N 2200 840 2280 840 {lab=VDD}
+N 2160 960 2120 960 {lab=WINB}
+N 2200 960 2280 960 {lab=VDD}
+N 2200 810 2200 790 {lab=NSR}
+N 2200 870 2200 930 {lab=NSB}
+N 2200 990 2200 1010 {lab=NS}
 N 2660 480 2620 480 {lab=ENI}
 N 2700 480 2780 480 {lab=VSS}
 N 2700 420 2700 450 {lab=PSC}
@@ -560,7 +568,20 @@ N 1760 2640 1720 2640 {lab=ENB}
 N 1160 2560 1320 2560 {lab=NWIN}
 N 1320 2560 1320 2360 {lab=NWIN}
 N 1320 2360 1380 2360 {lab=NWIN}
-N 1800 2560 1920 2560 {lab=WIN}
+N 1800 2560 2000 2560 {lab=WIN}
+N 2080 2520 2080 2560 {lab=WINB}
+N 2080 2560 2080 2600 {lab=WINB}
+N 2080 2460 2080 2440 {lab=VDD}
+N 2080 2660 2080 2680 {lab=VSS}
+N 2080 2490 2160 2490 {lab=VDD}
+N 2080 2630 2160 2630 {lab=VSS}
+N 2040 2490 2020 2490 {lab=WIN}
+N 2020 2490 2020 2560 {lab=WIN}
+N 2020 2560 2020 2630 {lab=WIN}
+N 2020 2630 2040 2630 {lab=WIN}
+N 2000 2560 2020 2560 {lab=WIN}
+N 1900 2560 1900 2500 {lab=WIN}
+N 2080 2560 2160 2560 {lab=WINB}
 C {sky130_fd_pr/nfet_01v8.sym} 100 0 0 0 {name=r0 W=8 L=4 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 340 0 0 0 {name=l1 W=8 L=4 nf=1 mult=10 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 580 0 0 0 {name=l2 W=8 L=4 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
@@ -653,6 +674,10 @@ C {sky130_fd_pr/pfet_01v8.sym} 1480 2360 0 0 {name=w2a W=2 L=0.15 nf=1 mult=1 mo
 C {sky130_fd_pr/pfet_01v8.sym} 1480 2480 0 0 {name=w2b W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1480 2640 0 0 {name=w2c W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1780 2640 0 0 {name=w2d W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2180 840 2 1 {name=qns2 W=8 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2180 960 2 1 {name=qns W=4 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2060 2490 0 0 {name=w3p W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2060 2630 0 0 {name=w3n W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/ipin.sym} -400 -590 0 0 {name=p1 lab=IBIAS sim_pinnumber=1}
 C {devices/ipin.sym} -400 -560 0 0 {name=p2 lab=EN sim_pinnumber=2}
 C {devices/iopin.sym} -400 -530 0 0 {name=p3 lab=VDD sim_pinnumber=3}
@@ -762,139 +787,151 @@ C {devices/lab_pin.sym} 2180 580 0 1 {name=l93 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 2100 530 0 0 {name=l94 sig_type=std_logic lab=NSB}
 C {devices/lab_pin.sym} 1780 660 0 0 {name=l95 sig_type=std_logic lab=NS}
 C {devices/lab_pin.sym} 2400 710 0 1 {name=l96 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2700 420 0 1 {name=l97 sig_type=std_logic lab=PSC}
-C {devices/lab_pin.sym} 2620 480 0 0 {name=l98 sig_type=std_logic lab=ENI}
-C {devices/lab_pin.sym} 2780 480 0 1 {name=l99 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2620 620 0 0 {name=l100 sig_type=std_logic lab=ENI}
-C {devices/lab_pin.sym} 2780 620 0 1 {name=l101 sig_type=std_logic lab=VSS}
-C {devices/lab_wire.sym} 2800 550 0 0 {name=l102 sig_type=std_logic lab=PSH}
-C {devices/lab_pin.sym} 3000 500 0 1 {name=l103 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 3020 620 0 0 {name=l104 sig_type=std_logic lab=ENI}
-C {devices/lab_pin.sym} 3180 620 0 1 {name=l105 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 3100 570 0 1 {name=l106 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2640 700 0 0 {name=l107 sig_type=std_logic lab=PCG}
-C {devices/lab_pin.sym} 40 1100 0 0 {name=l108 sig_type=std_logic lab=EN}
-C {devices/lab_pin.sym} 180 980 0 1 {name=l109 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 180 1220 0 1 {name=l110 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 260 1030 0 1 {name=l111 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 260 1170 0 1 {name=l112 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 420 980 0 1 {name=l113 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 420 1220 0 1 {name=l114 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 500 1030 0 1 {name=l115 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 500 1170 0 1 {name=l116 sig_type=std_logic lab=VSS}
-C {devices/lab_wire.sym} 320 1100 0 0 {name=l117 sig_type=std_logic lab=ENB}
-C {devices/lab_pin.sym} 500 1100 0 1 {name=l118 sig_type=std_logic lab=ENI}
-C {devices/lab_pin.sym} 840 1160 0 0 {name=l119 sig_type=std_logic lab=ENB}
-C {devices/lab_pin.sym} 1000 1160 0 1 {name=l120 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 920 1110 0 1 {name=l121 sig_type=std_logic lab=IBIAS}
-C {devices/lab_pin.sym} 920 1210 0 1 {name=l122 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1140 1160 0 0 {name=l123 sig_type=std_logic lab=ENB}
-C {devices/lab_pin.sym} 1300 1160 0 1 {name=l124 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1220 1110 0 1 {name=l125 sig_type=std_logic lab=N2}
-C {devices/lab_pin.sym} 1220 1210 0 1 {name=l126 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1440 1160 0 0 {name=l127 sig_type=std_logic lab=EN}
-C {devices/lab_pin.sym} 1600 1160 0 1 {name=l128 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1520 1110 0 1 {name=l129 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1520 1210 0 1 {name=l130 sig_type=std_logic lab=PSR}
-C {devices/lab_pin.sym} 1740 1160 0 0 {name=l131 sig_type=std_logic lab=EN}
-C {devices/lab_pin.sym} 1900 1160 0 1 {name=l132 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1820 1110 0 1 {name=l133 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1820 1210 0 1 {name=l134 sig_type=std_logic lab=PSC}
-C {devices/lab_pin.sym} 2040 1160 0 0 {name=l135 sig_type=std_logic lab=EN}
-C {devices/lab_pin.sym} 2200 1160 0 1 {name=l136 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2120 1110 0 1 {name=l137 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2120 1210 0 1 {name=l138 sig_type=std_logic lab=PTR}
-C {devices/lab_pin.sym} 2340 1160 0 0 {name=l139 sig_type=std_logic lab=EN}
-C {devices/lab_pin.sym} 2500 1160 0 1 {name=l140 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2420 1110 0 1 {name=l141 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2420 1210 0 1 {name=l142 sig_type=std_logic lab=PG}
-C {devices/lab_pin.sym} 100 1530 0 0 {name=l143 sig_type=std_logic lab=PG}
-C {devices/lab_pin.sym} 260 1530 0 1 {name=l144 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 180 1480 0 1 {name=l145 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 100 1670 0 0 {name=l146 sig_type=std_logic lab=ENB}
-C {devices/lab_pin.sym} 260 1670 0 1 {name=l147 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 180 1720 0 1 {name=l148 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 520 1650 0 1 {name=l149 sig_type=std_logic lab=VSS}
-C {devices/lab_wire.sym} 260 1600 0 0 {name=l150 sig_type=std_logic lab=T}
-C {devices/lab_pin.sym} 660 1320 0 1 {name=l151 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 660 1560 0 1 {name=l152 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 740 1370 0 1 {name=l153 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 740 1510 0 1 {name=l154 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 840 1370 0 0 {name=l155 sig_type=std_logic lab=ENI}
-C {devices/lab_pin.sym} 1000 1370 0 1 {name=l156 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 920 1320 0 1 {name=l157 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1180 1320 0 1 {name=l158 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1180 1560 0 1 {name=l159 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1260 1370 0 1 {name=l160 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1260 1510 0 1 {name=l161 sig_type=std_logic lab=VSS}
-C {devices/lab_wire.sym} 1080 1440 0 0 {name=l162 sig_type=std_logic lab=LB}
-C {devices/lab_pin.sym} 1380 1510 0 0 {name=l163 sig_type=std_logic lab=ENB}
-C {devices/lab_pin.sym} 1540 1510 0 1 {name=l164 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1460 1560 0 1 {name=l165 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1580 1440 0 1 {name=l166 sig_type=std_logic lab=END}
-C {devices/lab_pin.sym} 660 1680 0 1 {name=l167 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 660 1920 0 1 {name=l168 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 740 1730 0 1 {name=l169 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 740 1870 0 1 {name=l170 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 900 1680 0 1 {name=l171 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 900 1920 0 1 {name=l172 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 980 1730 0 1 {name=l173 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 980 1870 0 1 {name=l174 sig_type=std_logic lab=VSS}
-C {devices/lab_wire.sym} 720 1800 0 0 {name=l175 sig_type=std_logic lab=H1}
-C {devices/lab_pin.sym} 1140 1680 0 1 {name=l176 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1140 1920 0 1 {name=l177 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1220 1730 0 1 {name=l178 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1220 1870 0 1 {name=l179 sig_type=std_logic lab=VSS}
-C {devices/lab_wire.sym} 960 1800 0 0 {name=l180 sig_type=std_logic lab=SET}
-C {devices/lab_pin.sym} 1260 1800 0 1 {name=l181 sig_type=std_logic lab=HB}
-C {devices/lab_pin.sym} 160 2220 0 0 {name=l182 sig_type=std_logic lab=VDD}
-C {devices/lab_wire.sym} 200 2330 0 0 {name=l183 sig_type=std_logic lab=U1}
-C {devices/lab_wire.sym} 200 2430 0 0 {name=l184 sig_type=std_logic lab=U2}
-C {devices/lab_wire.sym} 200 2530 0 0 {name=l185 sig_type=std_logic lab=U3}
-C {devices/lab_wire.sym} 200 2630 0 0 {name=l186 sig_type=std_logic lab=U4}
-C {devices/lab_wire.sym} 200 2730 0 0 {name=l187 sig_type=std_logic lab=U5}
-C {devices/lab_wire.sym} 200 2830 0 0 {name=l188 sig_type=std_logic lab=U6}
-C {devices/lab_wire.sym} 200 2930 0 0 {name=l189 sig_type=std_logic lab=U7}
-C {devices/lab_wire.sym} 200 3030 0 0 {name=l190 sig_type=std_logic lab=U8}
-C {devices/lab_wire.sym} 200 3130 0 0 {name=l191 sig_type=std_logic lab=U9}
-C {devices/lab_pin.sym} 120 3220 0 0 {name=l192 sig_type=std_logic lab=PG}
-C {devices/lab_wire.sym} 200 3235 0 0 {name=l193 sig_type=std_logic lab=U}
-C {devices/lab_pin.sym} 500 3450 0 1 {name=l194 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 780 3140 0 1 {name=l195 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 780 3380 0 1 {name=l196 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 860 3190 0 1 {name=l197 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 860 3330 0 1 {name=l198 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1020 3140 0 1 {name=l199 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1020 3380 0 1 {name=l200 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1100 3190 0 1 {name=l201 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1100 3330 0 1 {name=l202 sig_type=std_logic lab=VSS}
-C {devices/lab_wire.sym} 840 3260 0 0 {name=l203 sig_type=std_logic lab=U1B}
-C {devices/lab_pin.sym} 1260 3140 0 1 {name=l204 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1260 3380 0 1 {name=l205 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1340 3190 0 1 {name=l206 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1340 3330 0 1 {name=l207 sig_type=std_logic lab=VSS}
-C {devices/lab_wire.sym} 1080 3260 0 0 {name=l208 sig_type=std_logic lab=P2}
-C {devices/lab_pin.sym} 1340 3260 0 1 {name=l209 sig_type=std_logic lab=P2B}
-C {devices/lab_pin.sym} 860 2310 0 1 {name=l210 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 940 2360 0 1 {name=l211 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 940 2480 0 1 {name=l212 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 940 2640 0 1 {name=l213 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1240 2640 0 1 {name=l214 sig_type=std_logic lab=VSS}
-C {devices/lab_wire.sym} 860 2420 0 0 {name=l215 sig_type=std_logic lab=WO1}
-C {devices/lab_pin.sym} 860 2690 0 1 {name=l216 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1160 2690 0 1 {name=l217 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 800 2480 0 0 {name=l218 sig_type=std_logic lab=P2B}
-C {devices/lab_pin.sym} 1080 2640 0 0 {name=l219 sig_type=std_logic lab=P2B}
-C {devices/lab_pin.sym} 700 2360 0 0 {name=l220 sig_type=std_logic lab=HB}
-C {devices/lab_pin.sym} 1500 2310 0 1 {name=l221 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1580 2360 0 1 {name=l222 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1580 2480 0 1 {name=l223 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1580 2640 0 1 {name=l224 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1880 2640 0 1 {name=l225 sig_type=std_logic lab=VSS}
-C {devices/lab_wire.sym} 1500 2420 0 0 {name=l226 sig_type=std_logic lab=WO2}
-C {devices/lab_pin.sym} 1500 2690 0 1 {name=l227 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1800 2690 0 1 {name=l228 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1440 2480 0 0 {name=l229 sig_type=std_logic lab=ENB}
-C {devices/lab_pin.sym} 1720 2640 0 0 {name=l230 sig_type=std_logic lab=ENB}
-C {devices/lab_wire.sym} 1240 2560 0 0 {name=l231 sig_type=std_logic lab=NWIN}
-C {devices/lab_pin.sym} 1920 2560 0 1 {name=l232 sig_type=std_logic lab=WIN}
+C {devices/lab_pin.sym} 2120 840 0 0 {name=l97 sig_type=std_logic lab=LB}
+C {devices/lab_pin.sym} 2280 840 0 1 {name=l98 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2120 960 0 0 {name=l99 sig_type=std_logic lab=WINB}
+C {devices/lab_pin.sym} 2280 960 0 1 {name=l100 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2200 790 0 1 {name=l101 sig_type=std_logic lab=NSR}
+C {devices/lab_wire.sym} 2200 900 0 0 {name=l102 sig_type=std_logic lab=NSB}
+C {devices/lab_pin.sym} 2200 1010 0 1 {name=l103 sig_type=std_logic lab=NS}
+C {devices/lab_pin.sym} 2700 420 0 1 {name=l104 sig_type=std_logic lab=PSC}
+C {devices/lab_pin.sym} 2620 480 0 0 {name=l105 sig_type=std_logic lab=ENI}
+C {devices/lab_pin.sym} 2780 480 0 1 {name=l106 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2620 620 0 0 {name=l107 sig_type=std_logic lab=ENI}
+C {devices/lab_pin.sym} 2780 620 0 1 {name=l108 sig_type=std_logic lab=VSS}
+C {devices/lab_wire.sym} 2800 550 0 0 {name=l109 sig_type=std_logic lab=PSH}
+C {devices/lab_pin.sym} 3000 500 0 1 {name=l110 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3020 620 0 0 {name=l111 sig_type=std_logic lab=ENI}
+C {devices/lab_pin.sym} 3180 620 0 1 {name=l112 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3100 570 0 1 {name=l113 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2640 700 0 0 {name=l114 sig_type=std_logic lab=PCG}
+C {devices/lab_pin.sym} 40 1100 0 0 {name=l115 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 180 980 0 1 {name=l116 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 180 1220 0 1 {name=l117 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 260 1030 0 1 {name=l118 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 260 1170 0 1 {name=l119 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 420 980 0 1 {name=l120 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 420 1220 0 1 {name=l121 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 500 1030 0 1 {name=l122 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 500 1170 0 1 {name=l123 sig_type=std_logic lab=VSS}
+C {devices/lab_wire.sym} 320 1100 0 0 {name=l124 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 500 1100 0 1 {name=l125 sig_type=std_logic lab=ENI}
+C {devices/lab_pin.sym} 840 1160 0 0 {name=l126 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 1000 1160 0 1 {name=l127 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 920 1110 0 1 {name=l128 sig_type=std_logic lab=IBIAS}
+C {devices/lab_pin.sym} 920 1210 0 1 {name=l129 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1140 1160 0 0 {name=l130 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 1300 1160 0 1 {name=l131 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1220 1110 0 1 {name=l132 sig_type=std_logic lab=N2}
+C {devices/lab_pin.sym} 1220 1210 0 1 {name=l133 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1440 1160 0 0 {name=l134 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 1600 1160 0 1 {name=l135 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1520 1110 0 1 {name=l136 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1520 1210 0 1 {name=l137 sig_type=std_logic lab=PSR}
+C {devices/lab_pin.sym} 1740 1160 0 0 {name=l138 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 1900 1160 0 1 {name=l139 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1820 1110 0 1 {name=l140 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1820 1210 0 1 {name=l141 sig_type=std_logic lab=PSC}
+C {devices/lab_pin.sym} 2040 1160 0 0 {name=l142 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 2200 1160 0 1 {name=l143 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2120 1110 0 1 {name=l144 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2120 1210 0 1 {name=l145 sig_type=std_logic lab=PTR}
+C {devices/lab_pin.sym} 2340 1160 0 0 {name=l146 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 2500 1160 0 1 {name=l147 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2420 1110 0 1 {name=l148 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2420 1210 0 1 {name=l149 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 100 1530 0 0 {name=l150 sig_type=std_logic lab=PG}
+C {devices/lab_pin.sym} 260 1530 0 1 {name=l151 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 180 1480 0 1 {name=l152 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 100 1670 0 0 {name=l153 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 260 1670 0 1 {name=l154 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 180 1720 0 1 {name=l155 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 520 1650 0 1 {name=l156 sig_type=std_logic lab=VSS}
+C {devices/lab_wire.sym} 260 1600 0 0 {name=l157 sig_type=std_logic lab=T}
+C {devices/lab_pin.sym} 660 1320 0 1 {name=l158 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 660 1560 0 1 {name=l159 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 740 1370 0 1 {name=l160 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 740 1510 0 1 {name=l161 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 840 1370 0 0 {name=l162 sig_type=std_logic lab=ENI}
+C {devices/lab_pin.sym} 1000 1370 0 1 {name=l163 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 920 1320 0 1 {name=l164 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1180 1320 0 1 {name=l165 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1180 1560 0 1 {name=l166 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1260 1370 0 1 {name=l167 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1260 1510 0 1 {name=l168 sig_type=std_logic lab=VSS}
+C {devices/lab_wire.sym} 1080 1440 0 0 {name=l169 sig_type=std_logic lab=LB}
+C {devices/lab_pin.sym} 1380 1510 0 0 {name=l170 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 1540 1510 0 1 {name=l171 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1460 1560 0 1 {name=l172 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1580 1440 0 1 {name=l173 sig_type=std_logic lab=END}
+C {devices/lab_pin.sym} 660 1680 0 1 {name=l174 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 660 1920 0 1 {name=l175 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 740 1730 0 1 {name=l176 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 740 1870 0 1 {name=l177 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 900 1680 0 1 {name=l178 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 900 1920 0 1 {name=l179 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 980 1730 0 1 {name=l180 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 980 1870 0 1 {name=l181 sig_type=std_logic lab=VSS}
+C {devices/lab_wire.sym} 720 1800 0 0 {name=l182 sig_type=std_logic lab=H1}
+C {devices/lab_pin.sym} 1140 1680 0 1 {name=l183 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1140 1920 0 1 {name=l184 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1220 1730 0 1 {name=l185 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1220 1870 0 1 {name=l186 sig_type=std_logic lab=VSS}
+C {devices/lab_wire.sym} 960 1800 0 0 {name=l187 sig_type=std_logic lab=SET}
+C {devices/lab_pin.sym} 1260 1800 0 1 {name=l188 sig_type=std_logic lab=HB}
+C {devices/lab_pin.sym} 160 2220 0 0 {name=l189 sig_type=std_logic lab=VDD}
+C {devices/lab_wire.sym} 200 2330 0 0 {name=l190 sig_type=std_logic lab=U1}
+C {devices/lab_wire.sym} 200 2430 0 0 {name=l191 sig_type=std_logic lab=U2}
+C {devices/lab_wire.sym} 200 2530 0 0 {name=l192 sig_type=std_logic lab=U3}
+C {devices/lab_wire.sym} 200 2630 0 0 {name=l193 sig_type=std_logic lab=U4}
+C {devices/lab_wire.sym} 200 2730 0 0 {name=l194 sig_type=std_logic lab=U5}
+C {devices/lab_wire.sym} 200 2830 0 0 {name=l195 sig_type=std_logic lab=U6}
+C {devices/lab_wire.sym} 200 2930 0 0 {name=l196 sig_type=std_logic lab=U7}
+C {devices/lab_wire.sym} 200 3030 0 0 {name=l197 sig_type=std_logic lab=U8}
+C {devices/lab_wire.sym} 200 3130 0 0 {name=l198 sig_type=std_logic lab=U9}
+C {devices/lab_pin.sym} 120 3220 0 0 {name=l199 sig_type=std_logic lab=PG}
+C {devices/lab_wire.sym} 200 3235 0 0 {name=l200 sig_type=std_logic lab=U}
+C {devices/lab_pin.sym} 500 3450 0 1 {name=l201 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 780 3140 0 1 {name=l202 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 780 3380 0 1 {name=l203 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 860 3190 0 1 {name=l204 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 860 3330 0 1 {name=l205 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1020 3140 0 1 {name=l206 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1020 3380 0 1 {name=l207 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1100 3190 0 1 {name=l208 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1100 3330 0 1 {name=l209 sig_type=std_logic lab=VSS}
+C {devices/lab_wire.sym} 840 3260 0 0 {name=l210 sig_type=std_logic lab=U1B}
+C {devices/lab_pin.sym} 1260 3140 0 1 {name=l211 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1260 3380 0 1 {name=l212 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1340 3190 0 1 {name=l213 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1340 3330 0 1 {name=l214 sig_type=std_logic lab=VSS}
+C {devices/lab_wire.sym} 1080 3260 0 0 {name=l215 sig_type=std_logic lab=P2}
+C {devices/lab_pin.sym} 1340 3260 0 1 {name=l216 sig_type=std_logic lab=P2B}
+C {devices/lab_pin.sym} 860 2310 0 1 {name=l217 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 940 2360 0 1 {name=l218 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 940 2480 0 1 {name=l219 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 940 2640 0 1 {name=l220 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1240 2640 0 1 {name=l221 sig_type=std_logic lab=VSS}
+C {devices/lab_wire.sym} 860 2420 0 0 {name=l222 sig_type=std_logic lab=WO1}
+C {devices/lab_pin.sym} 860 2690 0 1 {name=l223 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1160 2690 0 1 {name=l224 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 800 2480 0 0 {name=l225 sig_type=std_logic lab=P2B}
+C {devices/lab_pin.sym} 1080 2640 0 0 {name=l226 sig_type=std_logic lab=P2B}
+C {devices/lab_pin.sym} 700 2360 0 0 {name=l227 sig_type=std_logic lab=HB}
+C {devices/lab_pin.sym} 1500 2310 0 1 {name=l228 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1580 2360 0 1 {name=l229 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1580 2480 0 1 {name=l230 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1580 2640 0 1 {name=l231 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1880 2640 0 1 {name=l232 sig_type=std_logic lab=VSS}
+C {devices/lab_wire.sym} 1500 2420 0 0 {name=l233 sig_type=std_logic lab=WO2}
+C {devices/lab_pin.sym} 1500 2690 0 1 {name=l234 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1800 2690 0 1 {name=l235 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1440 2480 0 0 {name=l236 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 1720 2640 0 0 {name=l237 sig_type=std_logic lab=ENB}
+C {devices/lab_wire.sym} 1240 2560 0 0 {name=l238 sig_type=std_logic lab=NWIN}
+C {devices/lab_pin.sym} 2080 2440 0 1 {name=l239 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2080 2680 0 1 {name=l240 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2160 2490 0 1 {name=l241 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2160 2630 0 1 {name=l242 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1900 2500 0 1 {name=l243 sig_type=std_logic lab=WIN}
+C {devices/lab_pin.sym} 2160 2560 0 1 {name=l244 sig_type=std_logic lab=WINB}
