@@ -28,7 +28,7 @@ ORDER = """
 r0 l1 l2 l3 l4 ps1 ps2 psc pg pt pn2 n2 ks1 ks2 kt kc kk rkr cps cpt cns ei en o1 o5 o6 o8 o9
 o11 rfs rn2 rn1 nf ny ips fps ipt fpt ins fns bps2 bps bpt2 bpt bns2 bns ipsc cpsc ocs ei2 en2
 tr tc ct l1p l1n lr l2p l2n er h1p h1n h2p h2n h3p h3n uc0 uc1 uc2 uc3 uc4 uc5 uc6 uc7 uc8 uc9
-cu u1p u1n u2p u2n u3p u3n tcn w1a w1b w1c w1d w2a w2b w2c w2d qns2 qns w3p w3n
+cu u1p u1n u2p u2n u3p u3n tcn w1a w1b w1c w1d w2a w2b w2c w2d qns2 qns w3p w3n te tre cte
 """.split()
 
 
@@ -440,8 +440,8 @@ for index, (name, net) in enumerate((("o6", "PSR"), ("o8", "PSC"), ("o9", "PTR")
 # Bypass timer
 Y = 1600
 sheet.title(60, Y - 260, "Bypass timer")
-sheet.text(60, Y - 220, "T is reset while EN is low and charged by about 50 nA\n"
-           "from PG into 6.6 pF; LB switches near 0.5 V (END),\nH1 near 0.9 V (SET, HB)")
+sheet.text(60, Y - 220, "T and TE are reset while EN is low and charged from PG;\n"
+           "LB switches when TE passes about 0.4 V (END), H1 when T\npasses about 0.9 V (SET, HB)")
 x = 160
 charge = switch(sheet, "plvt", "tc", x, Y - 70, (0.42, 10, 1, 1), "PG", "VDD")
 sheet.lead(charge["S"], 0, -20, "VDD")
@@ -454,10 +454,24 @@ moscap(sheet, "nfet", "ct", x + 260, Y, (40, 20, 1, 1), "VSS")
 sheet.wire("T", (x + 160, Y - 160), (x + 160, Y), (x + 160, Y + 200))
 sheet.name(x + 100, Y, "T")
 
-# T to END through LB
+# Fast ramp TE for END: the references settle within a few microseconds, and
+# every microsecond that a drifted line waits for its bypass moves CAP
+xe = 2500
+fast = switch(sheet, "plvt", "te", xe, Y - 70, (0.42, 2, 1, 1), "PG", "VDD")
+sheet.lead(fast["S"], 0, -20, "VDD")
+clear = switch(sheet, "nfet", "tre", xe, Y + 70, (2, 0.15, 1, 1), "ENB", "VSS")
+sheet.lead(clear["S"], 0, 20, "VSS")
+sheet.wire("TE", fast["D"], (xe + 20, Y), clear["D"])
+sheet.wire("TE", (xe + 20, Y), (xe + 240, Y))
+moscap(sheet, "nfet", "cte", xe + 260, Y, (40, 20, 1, 1), "VSS")
+sheet.name(xe + 120, Y, "TE")
+sheet.lead((xe + 120, Y), 0, 120, "TE")
+sheet.text(xe - 40, Y - 200, "TE: about 0.5 uA into 6.6 pF,\nso END comes about 6 us after EN")
+
+# TE to END through LB
 row = Y - 160
-into, lb = inverter(sheet, 640, row, ("l1p", "pfet", (0.42, 8, 1, 1)), ("l1n", "nfet", (16, 0.5, 1, 1)), "T", "LB")
-sheet.wire("T", (x + 160, row), into)
+into, lb = inverter(sheet, 640, row, ("l1p", "pfet", (0.42, 8, 1, 1)), ("l1n", "nfet", (16, 0.5, 1, 1)), "TE", "LB")
+sheet.lead(into, -60, 0, "TE")
 pullup = switch(sheet, "pfet", "lr", 900, row - 70, (2, 0.15, 1, 1), "ENI", "VDD")
 sheet.lead(pullup["S"], 0, -20, "VDD")
 sheet.wire("LB", lb, (pullup["D"][0], row), pullup["D"])
