@@ -38,8 +38,8 @@ T {12.5 x the bias reference, I_S + I_TOP; its noise
 reaches the input as i/gm1. W/L 20 for a V_DSAT
 near 0.14 V when hot; the degeneration below cuts
 the kit's channel noise at this size} 1470 150 0 0 0.2 0.2 {}
-T {one 8.6 kohm unit per sink unit, 86 ohm and
-0.25 V in all (0.15 V cost 0.3 dB of NF), so the sink's noise current falls
+T {one 5.2 kohm unit per sink unit, 52 ohm and
+0.15 V in all (0.25 V brought the sink near triode at ss_hot), so the sink's noise current falls
 toward 4kT/R and the NS line's by 1 + gm R.
 The reference has the same unit per sink unit,
 so the balance holds at every resistor corner;
@@ -140,7 +140,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1300 190 0 0 {name=mk W=120 L=6 nf=1 mult=100 mod
 C {devices/lab_pin.sym} 1400 190 0 1 {name=l28 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1240 190 0 0 {name=l29 sig_type=std_logic lab=NS}
 C {devices/lab_wire.sym} 1320 255 0 0 {name=l30 sig_type=std_logic lab=KS}
-C {sky130_fd_pr/res_high_po.sym} 1320 320 2 0 {name=rk W=3 L=78 model=res_high_po spiceprefix=X mult=100}
+C {sky130_fd_pr/res_high_po.sym} 1320 320 2 0 {name=rk W=3 L=47 model=res_high_po spiceprefix=X mult=100}
 C {devices/lab_pin.sym} 1320 380 0 1 {name=l31 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1380 320 0 1 {name=l32 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1140 -300 0 0 {name=mx W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}

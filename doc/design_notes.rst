@@ -664,10 +664,13 @@ the folding sink's channel 0.25 and its degeneration 0.17, R_G 0.13, the top
 source 0.08 and the fold cascode with its gate follower 0.08 (``.noise`` of
 the schematic netlists at commit fe645b2). With 0.25 V of degeneration in
 place of 0.15 V (each unit L 78 in place of 47, under the sink and its
-reference alike) the NF is 3.48 dB at tt and 4.38 dB at ss_hot, the smallest
+reference alike) the NF was 3.48 dB at tt and 4.38 dB at ss_hot, the smallest
 saturation margin 81 mV at ss_hot, and the offset over 30 mismatch samples
--22 to +23 mV. The stretch is still missed, since M1 alone takes more than
-half of what it allows.
+-22 to +23 mV. The stretch was still missed, since M1 alone takes more than
+half of what it allows. It was not kept: the sink then sits closer to triode
+at ss_hot, the supply's ripple on its drain switch (see below) moves its
+current ten times more, and VDD to OUT at 100 kHz in the 60 dB range went
+from -12 dB to -2.6 dB at ss_hot (sign-off run of commit 7447466).
 
 Supply rejection
 ----------------

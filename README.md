@@ -23,10 +23,21 @@ the 46 dB range. The gate bias sets GB from a replica of M1 with a
 flipped-voltage follower whose error amplifier has an NMOS pair, so GB reaches
 from 0.17 V (ss, -40 C) to 0.84 V (ff, 1.98 V, 105 C).
 
+The bias lines that feed stage 1 (PS, PT, NS) are filtered at 50 to 330 Hz by
+resistors of a few megohms, so the reference's flicker noise stays out of the
+signal band from 10 kHz up. While EN is low every current stops, but each of
+these lines keeps its charge on its filter capacitor. When EN rises, stage 1
+starts at once from the held lines, switched on its drains and its cascode
+gates, and a bypass joins each line to its reference for a few tens of
+microseconds to set right what the lines lost while EN was low. A second,
+longer bypass charges the lines after power-up. OUT is back within 10 mV of
+its operating point within 200 us of EN rising, even after EN has been low for
+10 ms.
+
 ```
    IBIAS  EN                                         RANGE
      |     |                                           |
- +---v-----v----+   PS PSC PT NS N2 PG ENB     +-------v-------------------------+
+ +---v-----v----+   PS PCG PT NS N2, enables   +-------v-------------------------+
  |  lusir_bias  |----------------------------->|     lusir_core (drawn)          |
  +------+-------+                              |  M1 (992 fingers)   R_F, 32 u   |
         | VREF                                 |  range switch       R_G, 33 u   |
