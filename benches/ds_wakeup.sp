@@ -13,12 +13,16 @@ xdut VDD 0 IN OUT CAP IBIAS EN RANGE lusir
 * The recovery bench with more low times and 2 ms after EN rises, which
 * covers the slowest wake-up of the circuit that it was written for. Its
 * records are read by benches/recovery_post.py with the same lists.
+* CAP's charge is read on the capacitor behind its bond and ESR, in
+* microvolts, which the default reltol would blur.
+.options reltol=1e-5 vntol=1e-7
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-save v(out) v(cap) v(en) v(vdd)
+save v(out) v(capc) v(en) v(vdd)
 
 * The vectors that outlive a run (supply, the EN edge times, range_volts and
 * stop) are all first made before the first analysis, so they live in the
@@ -43,7 +47,7 @@ foreach low 20u 200u 1m 10m
 
     let stop = rise_end + 2000e-6
     tran 0.1u $&stop 0 5u
-    wrdata recovery{$gain}_{$low}.txt v(out) v(cap) v(en) v(vdd)
+    wrdata recovery{$gain}_{$low}.txt v(out) v(capc) v(en) v(vdd)
   end
 end
 .endc

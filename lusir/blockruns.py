@@ -221,7 +221,7 @@ def loop_deck(corner):
 
 # The core alone, its pins held at the amplifier's operating point
 
-STRING_SWING = 0.6
+STRING_SWING = 0.7
 
 def core_deck(corner, op):
     body = []
