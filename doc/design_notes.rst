@@ -605,21 +605,23 @@ F - 1 at 10 kHz over the corners (0.94 at tt), mostly the NS and PT
 resistors, and the NF at 10 kHz is 7.0 to 8.3 dB (``signoff sim
 signoff/lusir.toml noise --corner C --schematic`` at commit c40c649).
 
-Lines that slow cannot be charged through their resistors at start-up, so a
-bypass joins each line to its reference. A timer node T is reset while EN is
-low and charged from the PG line. END rises when T passes about 0.35 V
-(about 10 us after EN at tt) and SET when it passes about 0.9 V (about
-45 us). A second timer, which EN does not reset, holds the bypass for about
-3 ms after the first enable that follows power-up, while CAP charges and the
-sink's changing gate charge would otherwise move NS by about 1%. Start-up to
-2% takes 29 to 128 us over the corners (startup bench, commit fe645b2).
+Lines that slow cannot be charged through their resistors at start-up, so
+a bypass joins each line to its reference. Two ramps are reset while EN is
+low and charged from the PG line. END rises when the fast one, TE, passes
+about 0.4 V (about 6 us after EN at tt), and SET when the slow one, T, passes
+about 0.9 V (about 45 us). A third timer, which EN does not reset, holds the
+bypass for about 3 ms after the first enable that follows power-up, while CAP
+charges and the sink's changing gate charge would otherwise move NS by about
+1%. Start-up to 2% takes 18 to 53 us over the corners (sign-off run of commit
+67ba242).
 
 While EN is low each line keeps its charge on its capacitor. The line clamps
 are gone. Each filter has a series switch closed by END, so it joins its
 reference only once the reference has recovered from its own clamp. Each
 bypass is a wide reference-side switch and a 2 um line-side switch gated by
 WIN = ENI and (HB or P2B), so that only two small diffusions touch a held
-line. Stage 1 is switched on its drains where a current ratio must hold (an
+line. NS's bypass also has PMOS halves, since NS sits too high at ss_hot for
+an NMOS alone. Stage 1 is switched on its drains where a current ratio must hold (an
 NMOS between the S source's cascodes and S, one between D1 and the sink) and
 by its cascode gates PCG, which an NMOS joins to a line PSH held on 50 pF.
 The NCL feed is switched at its source, the stage-2 driver has a supply
@@ -651,10 +653,20 @@ scratch ngspice run of the schematic netlists:
    0.2 uV, but the switch had too little drive at ss_cold (453 us), and at
    W 40 its turn-off charge moved OUT by 26 mV. A transmission gate did no
    better. Not kept.
-5. The kept arrangement above: OUT within 10 mV after 3 to 182 us over the
-   five corners, both ranges, 200 us and 10 ms low, and CAP's largest
-   departure 0.10 to 0.48 nC, except at ff_hot in the 60 dB range after 10 ms
-   (255 us, 8.6 nC), which is XBP1's leak (recovery bench, commit 7595c3d).
+5. XBP1, the range switch's body tie, drawn at L 4 in place of 0.35: CAP
+   then held within 1 uV over 2 ms at ff_hot.
+6. What remained after 10 ms low at ss_hot was the lines' own drift, 0.3 to
+   0.6 mV at 105 C, which moved CAP until the bypass opened about 40 us after
+   EN. The bypass now opens from a fast ramp of its own (TE, about 6 us after
+   EN), its reference side is 8 um wide, and NS's bypass has PMOS halves,
+   because at ss_hot NS sits too high for an NMOS with its gate at 1.62 V.
+   PMOS halves on PS and PT were tried and made things worse: their references
+   are clamped to VDD while EN is low, so a low-Vt PMOS there leaks into the
+   held line (28 nC at ss_hot).
+7. The kept arrangement: OUT within 10 mV after 3 to 176 us over the five
+   corners, both ranges, 200 us and 10 ms low, and CAP's largest departure
+   0.15 to 0.494 nC, the largest after 10 ms low at ff_cold (sign-off run of
+   commit 67ba242).
 
 Degenerated sink, second attempt at the 3 dB stretch
 ----------------------------------------------------
@@ -696,9 +708,9 @@ The attempts, each a run of the psrr bench or its scratch copy:
    of the old S source that partly cancelled the output stage's path.
 2. The PS and PT resistors over an n-well at VDD (their body terminal at
    VDD): -13.0 dB at tt, worse for the same reason. Not kept.
-3. VREF's filter at about 1 kHz (7.3 Mohm, 20 pF): -21.2 dB at tt, -20.0 dB
-   at ff_cold, -14.2 dB at ss_cold, -12.1 dB at ss_hot and -12.3 dB at
-   ff_hot (commit fe645b2). Kept.
+3. VREF's filter at about 1 kHz (7.3 Mohm, 20 pF): -21.2 dB at tt, -20.1 dB
+   at ff_cold, -14.1 dB at ss_cold, -11.8 dB at ss_hot and -14.2 dB at
+   ff_hot in the final circuit (sign-off run of commit 67ba242). Kept.
 4. The sink's drain switch four times wider: -20.4 dB at ss_cold and -17.4 dB
    at ss_hot, but -16.4 dB at tt and -8.7 dB at ff_hot. Not kept.
 
@@ -707,3 +719,52 @@ size with signs that differ over the corners, so a fix that does not remove
 the output stage's own path only moves the worst corner. That path needs X
 to follow VDD by the ratio of the driver's and the sink's transconductances,
 which the output stage's arrangement decides.
+
+Metal of the string's links
+---------------------------
+
+A reading of the drawn core found that the links between the R_F and R_B
+units (0.8 um metal 2 with ten-cut via 1 arrays) and R_F's S end (one via 4
+cut and about 300 um of 2 um metal 5) put about 84 ohm in series with R_F and
+50 ohm with R_B, which no run carried. Spread over the units in a scratch
+netlist, gain46 at tt rose from 46.25 to 46.49 dB against the 46.5 dB limit.
+The links are now metal 2 and 3 plates (R_F) and metal 4 plates (R_B), and
+the S end runs through metal 3 and 4 columns and a metal 5 trunk with 64 via
+4 cuts. What remains, 5.6 ohm and 4.4 ohm at tt, is solved from the layout
+script by layout/string_metal.py and carried as each unit's share of its head
+term, in the schematic and in the extraction; gain46 at tt moved by +0.02 dB.
+Two slips met on the way: rewriting the switch's stripe vias swapped their
+edge order, so metal 1 no longer enclosed via 1 (176 DRC errors, caught by
+the core's sign-off), and 0.26 um cut arrays worked out from coordinate
+differences counted no cuts until the count allowed for rounding.
+
+Instance order and the wake-up figures
+--------------------------------------
+
+When the four label-pin schematics were redrawn as wired drawings, xschem at
+first wrote the devices in another order. The netlists were the same circuit,
+but recovery60_200u at tt moved from 53.28 us to 54.17 us, because ngspice's
+time steps follow the order of the matrix. The drawings keep the earlier
+order (cells/draw_bias.py fixes it for the bias block), which brought the
+figures back to the last digit. The wake-up times therefore carry about 1 us
+of numerical spread.
+
+Model noise over the band
+-------------------------
+
+The model read the noise high below CAP's corner and about 0.2 dB low in the
+band. Its stage-1 block run held S and D1 and added the S source's and the
+sink's noise currents as if unrelated, but both take their bias from the same
+reference devices: their correlation at tt is 0.82 at 100 Hz, 0.58 at 1 kHz
+and 0.10 at 10 kHz. Holding D1 also hid M1's g_ds, through which the fold
+cascode, its gate follower and the top source reach the input. The block run
+now loads stage 1 and its lines with M1's small-signal model and the string,
+both noiseless, and takes ``.noise`` of the current at X referred to M1's
+gate. The model then follows ``.noise`` within 1% from 10 Hz to 10 MHz at tt,
+and its NF is within 0.06 dB of the transistors from 10 kHz to 500 kHz at
+every corner.
+
+The wider fit of the string's current (0.7 V about OUT in place of 0.6 V) came
+from the C_K fault: with the sink's drive lost, the model's harmonic balance
+at ff_cold needed 0.35% more current than the fit covered, and the model
+stopped with an error, which the sign-off counts as no catch.
