@@ -72,7 +72,7 @@ builds (303 x 214 um):
 | OUT | analog output | DC near VDD/2, 0.8 V peak-to-peak |
 | CAP | analog | ground leg of the string, 10 uF to VSS off chip; left open, the loop has unity feedback and oscillates |
 | IBIAS | analog input | 10 uA into the pin |
-| EN | digital input | 1 enables; 0 stops every current |
+| EN | digital input | 1 enables; 0 stops every current and holds CAP, IN and the bias lines; OUT is back within 10 mV within 200 us of EN rising |
 | RANGE | digital input | 1 selects 60 dB, 0 selects 46 dB |
 
 ## Results
@@ -82,100 +82,97 @@ run, the curves, the figures that no row holds (recovery after EN against
 the time it was low, recovery from overloads, power-up, the output's DC point
 and spread, the pin currents) and notes on noise and distortion.
 
-Every figure below is from `signoff run signoff/lusir.toml` on commit 26239ca,
-at the five corners of the specification's
-table: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 105 C),
-ff_cold (1.98 V, -40 C) and ff_hot (1.62 V, 105 C), with res and cap high at
-ss and low at ff. lusir_core is simulated from its drawn layout with extracted
-capacitance (the source column says extracted), with its gate resistance and
-the metal in series with R_G carried as resistors computed from the drawing.
-The other blocks are simulated from their schematics with estimated wire
-loads. Mismatch runs 30 fixed-seed samples at tt. Noise comes from `.noise`.
-The worst corner is given, and the range where it helps.
+Every figure below is from `signoff run signoff/lusir.toml`, run by `.ci/run`
+in a clean clone of commit 1168755, at the five corners of the
+specification's table: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot
+(1.62 V, 105 C), ff_cold (1.98 V, -40 C) and ff_hot (1.62 V, 105 C), with res
+and cap high at ss and low at ff. lusir_core is simulated from its drawn
+layout with extracted capacitance (the source column says extracted). Each of
+its resistor units carries its contact heads and its share of the string's
+link metal, and M1's gate feed, its source metal and R_G's straps are carried
+as resistors computed from the drawing. The other blocks are simulated from
+their schematics with estimated wire loads. Mismatch runs 30 fixed-seed
+samples at tt. Noise comes from `.noise`. The worst corner is given, and the
+range where it helps.
 
 | Row | Figure | Limit | Worst at | Source |
 |---|---|---|---|---|
-| function_typ | 0.804 V | 0.755 to 0.848 V | tt | core extracted, rest schematic |
-| function | 0.787 V | 0.755 to 0.848 V | ff_hot | core extracted, rest schematic |
-| nf | 5.69 dB | at most 7 dB | ff_hot (4.61 at tt) | core extracted, rest schematic, `.noise` |
-| nf_stretch | 4.61 dB | at most 3 dB, stretch | tt | `.noise`, not met |
-| gate_resistance | 0.44 ohm | at most 5 ohm | ss_cold | computed from the drawn fingers, their contacts and the metal that feeds them (0.33 at tt; noise bench on commit de5562f) |
-| gain46 | 46.12 to 46.24 dB | 45.5 to 46.5 dB | ff_hot, ss_hot | core extracted, rest schematic |
-| gain60 | 59.89 to 60.08 dB | 59.5 to 60.5 dB | ff_hot, ss_hot | core extracted, rest schematic |
-| gain46_mismatch | 46.15 to 46.25 dB | 45.5 to 46.5 dB | 30 samples at tt | core extracted, rest schematic |
-| gain60_mismatch | 60.03 to 60.10 dB | 59.5 to 60.5 dB | 30 samples at tt | core extracted, rest schematic |
-| bw46 | 13.6 MHz | at least 500 kHz | ss_hot | core extracted, rest schematic |
-| bw60 | 1.92 MHz | at least 500 kHz | ss_hot | core extracted, rest schematic |
-| thd46 | -62.6 dB | at most -60 dB | ff_hot (-83.6 at ff_cold) | core extracted, rest schematic |
-| thd60 | -61.2 dB | at most -50 dB | ff_hot | core extracted, rest schematic |
-| pm46 | 61.4 deg | at least 50 deg | ff_cold | core extracted, rest schematic |
-| pm60 | 83.8 deg | at least 50 deg | ff_cold | core extracted, rest schematic |
-| pm_gatebias | 71.8 deg | at least 50 deg | ff_hot | core extracted, rest schematic |
-| startup | 359 us | at most 500 us | ss_hot | core extracted, rest schematic |
+| function_typ | 0.811 V | 0.755 to 0.848 V | tt | core extracted, rest schematic |
+| function | 0.794 V | 0.755 to 0.848 V | ff_hot | core extracted, rest schematic |
+| nf | 4.68 dB | at most 7 dB | ss_hot (3.79 at tt) | core extracted, rest schematic, `.noise` |
+| nf_stretch | 3.79 dB | at most 3 dB, stretch | tt | `.noise`, not met |
+| gate_resistance | 0.44 ohm | at most 5 ohm | ss_cold | computed from the drawn fingers, their contacts and the metal that feeds them |
+| gain46 | 46.20 to 46.33 dB | 45.5 to 46.5 dB | ss_hot, ff_hot | core extracted, rest schematic |
+| gain60 | 59.96 to 60.16 dB | 59.5 to 60.5 dB | ff_hot, ss_hot | core extracted, rest schematic |
+| gain46_mismatch | 46.23 to 46.31 dB | 45.5 to 46.5 dB | 30 samples at tt | core extracted, rest schematic |
+| gain60_mismatch | 60.09 to 60.17 dB | 59.5 to 60.5 dB | 30 samples at tt | core extracted, rest schematic |
+| bw46 | 13.7 MHz | at least 500 kHz | ss_hot | core extracted, rest schematic |
+| bw60 | 1.82 MHz | at least 500 kHz | ss_hot | core extracted, rest schematic |
+| thd46 | -65.3 dB | at most -60 dB | ff_hot (-85.5 at ff_cold) | core extracted, rest schematic |
+| thd60 | -60.9 dB | at most -50 dB | ff_hot | core extracted, rest schematic |
+| pm46 | 60.5 deg | at least 50 deg | ff_cold | core extracted, rest schematic |
+| pm60 | 84.3 deg | at least 50 deg | ff_cold | core extracted, rest schematic |
+| pm_gatebias | 70.6 deg | at least 50 deg | ff_cold | core extracted, rest schematic |
+| startup | 52.7 us | at most 500 us | ff_hot | core extracted, rest schematic |
 | power | 9.41 mW | at most 10 mW | tt | core extracted, rest schematic |
-| dr46 | 61.8 dB | at least 56 dB | ff_hot (63.7 at tt) | model, from block runs on the extracted core |
-| dr46_stretch | 61.8 dB | at least 60 dB, stretch | ff_hot | model, met |
-| model_nf | 0.13 dB | at most 1 dB | ss_hot (0.05 at tt) | model against `.noise` of the same corner |
+| dr46 | 64.8 dB | at least 56 dB | ss_hot (66.3 at tt) | model, from block runs on the extracted core |
+| dr46_stretch | 64.8 dB | at least 60 dB, stretch | ss_hot | model, met |
+| model_nf | 0.008 dB | at most 1 dB | ss_hot (0.005 at tt) | model against `.noise` of the same corner |
 
 Rows of the project's own, from the same run:
 
 | Row | Figure | Limit | Worst at |
 |---|---|---|---|
-| out_offset_mismatch (OUT against S) | -17 to +35 mV | -100 to 100 mV | 30 samples at tt |
-| switch_junctions | 5.8 mV | at most 300 mV | ss_hot |
-| stage1_margin | 84.5 mV | at least 50 mV | ss_cold |
+| nf10k, nf500k | 8.29 dB, 4.14 dB | at most 10 dB, at most 7 dB | ff_hot |
+| bias_share10k (lusir_bias's share of F - 1 at 10 kHz) | 1.22 | at most 1.5 | ff_hot (0.94 at tt) |
+| recovery46_200u, recovery60_200u (OUT within 10 mV after EN low for 200 us) | 25.3 us, 128 us | at most 200 us | ss_hot, ss_cold |
+| recovery46_10m, recovery60_10m (after EN low for 10 ms) | 51.2 us, 176 us | at most 200 us | ss_hot |
+| cap_charge46_200u, cap_charge60_200u (CAP's largest departure, as charge) | -0.18 nC, -0.22 nC | -0.5 to 0.5 nC | ss_hot, ff_hot |
+| cap_charge46_10m, cap_charge60_10m | -0.494 nC, -0.493 nC | -0.5 to 0.5 nC | ff_cold |
+| psrr_supply60 (VDD to OUT, 100 kHz, 60 dB range) | -11.8 dB, not met | at most -20 dB | ss_hot (-21.2 at tt) |
+| out_offset_mismatch (OUT against S) | -12 to +42 mV | -100 to 100 mV | 30 samples at tt |
+| switch_junctions | 6.2 mV | at most 300 mV | ss_hot |
+| stage1_margin | 84.9 mV | at least 50 mV | ss_cold |
 | noise_source_share | 1.000 | 0.999 to 1.001 | every corner |
-| thd_level46, thd_level60 | 0.7996 V, 0.7989 V | 0.792 to 0.808 V | ff_hot |
-| enable_cap_hold | 0.076 mV | at most 0.1 mV | ff_hot |
+| thd_level46, thd_level60 | 0.7997 V, 0.7989 V | 0.792 to 0.808 V | ff_hot |
+| enable_cap_hold | 0.0047 mV | at most 0.1 mV | ss_cold |
 | overload_sink_gate | 1.92 V | at most 1.95 V | ff_cold |
-| pm_gatebias_shunt | 72.7 deg | at least 50 deg | ff_cold |
+| pm_gatebias_shunt | 71.5 deg | at least 50 deg | ff_cold |
 | gatebias_error (FVO against VREF) | -0.83 to +1.31 mV | -5 to 5 mV | ff_hot, ff_cold |
 | gatebias_gain | 34.1 dB | at least 25 dB | ff_hot |
-| gatebias_error_high_supply, pm_gatebias_high_supply | 0.94 mV, 70.5 deg | 5 mV, 50 deg | ff_hot at 1.98 V |
+| gatebias_error_high_supply, pm_gatebias_high_supply | 0.94 mV, 71.3 deg | 5 mV, 50 deg | ff_hot at 1.98 V |
 
-Rows of the project's own added since that run come from single bench runs
-on the same circuit, `signoff sim signoff/lusir.toml BENCH --corner CORNER`:
-the noise bench at every corner (tt, ss_hot and ff_hot on commit 613e686,
-ss_cold and ff_cold on commit e108aa8) and the recovery and psrr benches at tt
-on commit e108aa8. They hold the band's edges, the wake-up from EN and the
-supply rejection, and all but nf500k are not met yet.
-
-| Row | Figure | Limit | Worst at | Run |
-|---|---|---|---|---|
-| nf10k | 22.4 dB (21.2 at tt), not met | at most 10 dB | ff_hot | noise |
-| nf500k | 4.12 dB (3.11 at tt) | at most 7 dB | ff_hot | noise |
-| bias_share10k (lusir_bias's share of F - 1 at 10 kHz) | 167 (127 at tt), not met | at most 1.5 | ff_hot | noise |
-| recovery46_200u, recovery60_200u, recovery46_10m, recovery60_10m | over 500 us, the record's length, not met | at most 200 us | tt, the only corner run | recovery |
-| cap_charge46_200u, cap_charge60_200u, cap_charge46_10m, cap_charge60_10m | not measured, OUT unsettled at the record's end | -0.5 to 0.5 nC | tt, the only corner run | recovery |
-| psrr_supply60 (VDD to OUT, 100 kHz) | -2.83 dB, not met | at most -20 dB | tt, the only corner run | psrr |
+The CAP charge after 10 ms low at ff_cold is met by 1%. The simulation is
+deterministic, so CI reads the same figure, but the margin is thin.
 
 The drawn core has its own configuration, `signoff/lusir_core.toml`, whose
-run ends SIGNOFF PASS: no DRC error in Magic or KLayout, an LVS match, an area
-of 64,735 um2, and the string's ratios on the extracted core with the
-resistor units' contact heads and the strap metal (60.42 to 60.43 dB and
-46.50 to 46.52 dB at tt, ss_cold and ff_hot on commit de5562f, against 60.33
-to 60.63 dB and 46.28 to 46.78 dB). Each block's benches were
-also run once at the crossings of the specification's ranges by `make
-crossings`, which writes `doc/crossings.rst`.
+run in the same CI run ends SIGNOFF PASS: no DRC error in Magic or KLayout, an
+LVS match, an area of 64,735 um2, and the string's ratios on the extracted
+core with the resistor units' contact heads, the link metal and the strap
+metal. Each block's benches were also run once at the crossings of the
+specification's ranges by `make crossings`, which writes `doc/crossings.rst`.
 
 The dynamic range and the model's agreement come from the `model` bench, a
-Python command that runs lusir_core (extracted), the bias lines with stage 1,
-stage 2 and the main loop as block runs at each corner, builds the model of
-`lusir/model.py` on them and runs `.noise` of the whole amplifier beside it.
-Three faults are planted by the sign-off in a copy of the project, each a
-patch in `tests/faults/`: the range switch's gates swapped in both views
-(caught by gain60), the NS line's filter capacitor drawn at a tenth of its
-area (caught by dr46, which falls to 54.9 dB at ff_hot), and a dummy's tie drawn
-one stripe too far, which shorts D1 to S in the layout alone (caught by LVS
-in `signoff/lusir_core.toml`).
+Python command that runs lusir_core (extracted), stage 1 with its bias lines
+loaded by M1's small-signal model, stage 2 and the main loop as block runs at
+each corner, builds the model of `lusir/model.py` on them and runs `.noise`
+of the whole amplifier beside it. Four faults are planted by the sign-off in
+a copy of the project, each a patch in `tests/faults/`:
+
+- the range switch's gates swapped in both views, caught by gain60;
+- the NS line's filter capacitor drawn at a tenth of its area, caught by
+  bias_share10k (5.97 at tt against 1.5);
+- C_K's bottom plate wired to N2 instead of the sink's gate, caught by the
+  model's dr46 (54.9 dB at ff_hot);
+- a dummy's tie drawn one stripe too far, which shorts D1 to S in the layout
+  alone, caught by LVS in `signoff/lusir_core.toml`.
 
 What is not met or not built yet stands in `signoff/pending`, which CI
-prints. At this commit it holds the 3 dB noise figure at tt, a stretch row
-that the run prints as missed and that gates nothing, and the eleven rows of
-the project's own above that the circuit does not meet yet, each with its
-figure. The design's
-failures and their fixes are in `doc/design_notes.rst`, and the review of the
-plan and its changes in `doc/design_review.rst`.
+prints: the supply rejection, missed at three corners after four recorded
+attempts, and the 3 dB noise figure at tt, a stretch row that the run prints
+as missed and that gates nothing. The design's failures and their fixes are
+in `doc/design_notes.rst`, and the review of the plan and its changes in
+`doc/design_review.rst`.
 
 ## Building and testing
 
@@ -206,7 +203,7 @@ test`.
 
 | Folder | Contents |
 |---|---|
-| `cells/` | the five leaf cells as xschem schematics, and the two SPICE levels above them (`lusir_amp.spice`, `lusir.spice`) |
+| `cells/` | the five leaf cells as wired xschem schematics, the script that types the bias block's drawing (`draw_bias.py`), and the two SPICE levels above them (`lusir_amp.spice`, `lusir.spice`) |
 | `benches/` | one ngspice deck per bench, the shared fixture, the post-processing scripts of the thd, noise and recovery benches, the model bench, the crossing corners, the datasheet benches and sweep, their scripts and the plotting script |
 | `layout/` | the Magic Tcl script of the drawn core, the calculations of its metal and of the resistor heads, and the PNG writer |
 | `lusir/` | measurement code (THD, integrated noise, reading ngspice records), the model of noise, gain and distortion (`model.py`), the decks of its block runs (`blockruns.py`) and its stored parameters (`record.py`) |
