@@ -23,47 +23,59 @@ ss, 1.62 V, -40 C, res and cap low.
      - Verdict
    * - function
      - function
-     - 0.7997804 V (at least 0.755, at most 0.848)
+     - 0.8050828 V (at least 0.755, at most 0.848)
      - met on the schematic
    * - function
      - stage1_margin
-     - 84.69991 mV (at least 50)
+     - 85.05218 mV (at least 50)
      - met on the schematic
    * - ac
      - gain46
-     - 46.18442 dB (at least 45.5, at most 46.5)
+     - 46.24427 dB (at least 45.5, at most 46.5)
      - met on the schematic
    * - ac
      - gain60
-     - 60.01335 dB (at least 59.5, at most 60.5)
+     - 60.07092 dB (at least 59.5, at most 60.5)
      - met on the schematic
    * - ac
      - bw46
-     - 21013.35 kHz (at least 500)
+     - 21396.06 kHz (at least 500)
      - met on the schematic
    * - ac
      - bw60
-     - 3146.087 kHz (at least 500)
+     - 3038.118 kHz (at least 500)
      - met on the schematic
    * - noise
      - nf
-     - 4.149879 dB (at most 7)
+     - 3.072093 dB (at most 7)
      - met on the schematic
    * - noise
      - gate_resistance
-     - 0.143918 ohm (at most 5)
+     - 0.2389674 ohm (at most 5)
      - met on the schematic
    * - noise
      - noise_source_share
      - 0.9999997 (at least 0.999, at most 1.001)
      - met on the schematic
+   * - noise
+     - nf10k
+     - 7.312295 dB (at most 10)
+     - met on the schematic
+   * - noise
+     - nf500k
+     - 2.339314 dB (at most 7)
+     - met on the schematic
+   * - noise
+     - bias_share10k
+     - 1.0113 (at most 1.5)
+     - met on the schematic
    * - thd
      - thd46
-     - -79.118 dB (at most -60)
+     - -81.52 dB (at most -60)
      - met on the schematic
    * - thd
      - thd60
-     - -74.137 dB (at most -50)
+     - -73.706 dB (at most -50)
      - met on the schematic
    * - thd
      - thd_level46
@@ -75,43 +87,43 @@ ss, 1.62 V, -40 C, res and cap low.
      - met on the schematic
    * - loop
      - pm46
-     - 60.229 deg (at least 50)
+     - 59.3388 deg (at least 50)
      - met on the schematic
    * - loop
      - pm60
-     - 83.54936 deg (at least 50)
+     - 84.04379 deg (at least 50)
      - met on the schematic
    * - fvf
      - pm_gatebias
-     - 73.8857 deg (at least 50)
+     - 73.3174 deg (at least 50)
      - met on the schematic
    * - fvf
      - gatebias_error
-     - -0.01782631 mV (at least -5, at most 5)
+     - -0.01773164 mV (at least -5, at most 5)
      - met on the schematic
    * - fvf
      - gatebias_gain
-     - 35.92504 dB (at least 25)
+     - 35.92513 dB (at least 25)
      - met on the schematic
    * - fvf
      - gatebias_error_high_supply
-     - 1.526702 mV (at least -5, at most 5)
+     - 1.526812 mV (at least -5, at most 5)
      - met on the schematic
    * - fvf
      - pm_gatebias_high_supply
-     - 73.2426 deg (at least 50)
+     - 72.2891 deg (at least 50)
      - met on the schematic
    * - shunt
      - pm_gatebias_shunt
-     - 75.5137 deg (at least 50)
+     - 74.461 deg (at least 50)
      - met on the schematic
    * - startup
      - startup
-     - 245.3522 us (at most 500)
+     - 28.71168 us (at most 500)
      - met on the schematic
    * - startup
      - switch_junctions
-     - 3.240735 mV (at most 300)
+     - 3.403188 mV (at most 300)
      - met on the schematic
 
 ff_hot_rc_high
@@ -129,47 +141,59 @@ ff, 1.62 V, 105 C, res and cap high.
      - Verdict
    * - function
      - function
-     - 0.791897 V (at least 0.755, at most 0.848)
+     - 0.8006263 V (at least 0.755, at most 0.848)
      - met on the schematic
    * - function
      - stage1_margin
-     - 90.70558 mV (at least 50)
+     - 84.46898 mV (at least 50)
      - met on the schematic
    * - ac
      - gain46
-     - 46.16681 dB (at least 45.5, at most 46.5)
+     - 46.27557 dB (at least 45.5, at most 46.5)
      - met on the schematic
    * - ac
      - gain60
-     - 59.93733 dB (at least 59.5, at most 60.5)
+     - 60.03437 dB (at least 59.5, at most 60.5)
      - met on the schematic
    * - ac
      - bw46
-     - 12904.72 kHz (at least 500)
+     - 13091.71 kHz (at least 500)
      - met on the schematic
    * - ac
      - bw60
-     - 1891.602 kHz (at least 500)
+     - 1791.845 kHz (at least 500)
      - met on the schematic
    * - noise
      - nf
-     - 5.250561 dB (at most 7)
+     - 4.696241 dB (at most 7)
      - met on the schematic
    * - noise
      - gate_resistance
-     - 0.2648858 ohm (at most 5)
+     - 0.4430126 ohm (at most 5)
      - met on the schematic
    * - noise
      - noise_source_share
      - 0.9999997 (at least 0.999, at most 1.001)
      - met on the schematic
+   * - noise
+     - nf10k
+     - 8.080847 dB (at most 10)
+     - met on the schematic
+   * - noise
+     - nf500k
+     - 4.162406 dB (at most 7)
+     - met on the schematic
+   * - noise
+     - bias_share10k
+     - 1.01948 (at most 1.5)
+     - met on the schematic
    * - thd
      - thd46
-     - -66.321 dB (at most -60)
+     - -69.257 dB (at most -60)
      - met on the schematic
    * - thd
      - thd60
-     - -61.672 dB (at most -50)
+     - -60.823 dB (at most -50)
      - met on the schematic
    * - thd
      - thd_level46
@@ -177,47 +201,47 @@ ff, 1.62 V, 105 C, res and cap high.
      - met on the schematic
    * - thd
      - thd_level60
-     - 0.7989 V (at least 0.792, at most 0.808)
+     - 0.7988 V (at least 0.792, at most 0.808)
      - met on the schematic
    * - loop
      - pm46
-     - 64.8818 deg (at least 50)
+     - 64.1068 deg (at least 50)
      - met on the schematic
    * - loop
      - pm60
-     - 85.965 deg (at least 50)
+     - 86.41791 deg (at least 50)
      - met on the schematic
    * - fvf
      - pm_gatebias
-     - 75.153 deg (at least 50)
+     - 75.3659 deg (at least 50)
      - met on the schematic
    * - fvf
      - gatebias_error
-     - -0.8072088 mV (at least -5, at most 5)
+     - -0.8058746 mV (at least -5, at most 5)
      - met on the schematic
    * - fvf
      - gatebias_gain
-     - 34.13605 dB (at least 25)
+     - 34.13897 dB (at least 25)
      - met on the schematic
    * - fvf
      - gatebias_error_high_supply
-     - 0.9642108 mV (at least -5, at most 5)
+     - 0.9652432 mV (at least -5, at most 5)
      - met on the schematic
    * - fvf
      - pm_gatebias_high_supply
-     - 74.1694 deg (at least 50)
+     - 74.4717 deg (at least 50)
      - met on the schematic
    * - shunt
      - pm_gatebias_shunt
-     - 77.525 deg (at least 50)
+     - 76.3269 deg (at least 50)
      - met on the schematic
    * - startup
      - startup
-     - 371.149 us (at most 500)
+     - 52.89081 us (at most 500)
      - met on the schematic
    * - startup
      - switch_junctions
-     - 3.858935 mV (at most 300)
+     - 4.034043 mV (at most 300)
      - met on the schematic
 
 ss_hot_high_supply_rc_low
@@ -235,47 +259,59 @@ ss, 1.98 V, 105 C, res and cap low.
      - Verdict
    * - function
      - function
-     - 0.8040104 V (at least 0.755, at most 0.848)
+     - 0.8089791 V (at least 0.755, at most 0.848)
      - met on the schematic
    * - function
      - stage1_margin
-     - 112.9685 mV (at least 50)
+     - 112.682 mV (at least 50)
      - met on the schematic
    * - ac
      - gain46
-     - 46.19844 dB (at least 45.5, at most 46.5)
+     - 46.25868 dB (at least 45.5, at most 46.5)
      - met on the schematic
    * - ac
      - gain60
-     - 60.05759 dB (at least 59.5, at most 60.5)
+     - 60.11121 dB (at least 59.5, at most 60.5)
      - met on the schematic
    * - ac
      - bw46
-     - 16825.76 kHz (at least 500)
+     - 17371.52 kHz (at least 500)
      - met on the schematic
    * - ac
      - bw60
-     - 2529.602 kHz (at least 500)
+     - 2457.489 kHz (at least 500)
      - met on the schematic
    * - noise
      - nf
-     - 5.712253 dB (at most 7)
+     - 4.571824 dB (at most 7)
      - met on the schematic
    * - noise
      - gate_resistance
-     - 0.143918 ohm (at most 5)
+     - 0.2389674 ohm (at most 5)
      - met on the schematic
    * - noise
      - noise_source_share
      - 0.9999997 (at least 0.999, at most 1.001)
      - met on the schematic
+   * - noise
+     - nf10k
+     - 8.309183 dB (at most 10)
+     - met on the schematic
+   * - noise
+     - nf500k
+     - 4.023001 dB (at most 7)
+     - met on the schematic
+   * - noise
+     - bias_share10k
+     - 1.3209 (at most 1.5)
+     - met on the schematic
    * - thd
      - thd46
-     - -79.207 dB (at most -60)
+     - -81.557 dB (at most -60)
      - met on the schematic
    * - thd
      - thd60
-     - -76.431 dB (at most -50)
+     - -76.118 dB (at most -50)
      - met on the schematic
    * - thd
      - thd_level46
@@ -287,43 +323,43 @@ ss, 1.98 V, 105 C, res and cap low.
      - met on the schematic
    * - loop
      - pm46
-     - 60.3183 deg (at least 50)
+     - 59.0316 deg (at least 50)
      - met on the schematic
    * - loop
      - pm60
-     - 83.36934 deg (at least 50)
+     - 83.76673 deg (at least 50)
      - met on the schematic
    * - fvf
      - pm_gatebias
-     - 70.972 deg (at least 50)
+     - 71.9773 deg (at least 50)
      - met on the schematic
    * - fvf
      - gatebias_error
-     - 1.068048 mV (at least -5, at most 5)
+     - 1.068716 mV (at least -5, at most 5)
      - met on the schematic
    * - fvf
      - gatebias_gain
-     - 37.24586 dB (at least 25)
+     - 37.24618 dB (at least 25)
      - met on the schematic
    * - fvf
      - gatebias_error_high_supply
-     - 1.068048 mV (at least -5, at most 5)
+     - 1.068716 mV (at least -5, at most 5)
      - met on the schematic
    * - fvf
      - pm_gatebias_high_supply
-     - 70.972 deg (at least 50)
+     - 71.9773 deg (at least 50)
      - met on the schematic
    * - shunt
      - pm_gatebias_shunt
-     - 73.3119 deg (at least 50)
+     - 72.0434 deg (at least 50)
      - met on the schematic
    * - startup
      - startup
-     - 263.6675 us (at most 500)
+     - 52.57138 us (at most 500)
      - met on the schematic
    * - startup
      - switch_junctions
-     - 4.840569 mV (at most 300)
+     - 5.040471 mV (at most 300)
      - met on the schematic
 
 tt_hot_low_supply
@@ -341,47 +377,59 @@ tt, 1.62 V, 105 C, res and cap typical.
      - Verdict
    * - function
      - function
-     - 0.8007279 V (at least 0.755, at most 0.848)
+     - 0.8074383 V (at least 0.755, at most 0.848)
      - met on the schematic
    * - function
      - stage1_margin
-     - 91.89184 mV (at least 50)
+     - 92.31752 mV (at least 50)
      - met on the schematic
    * - ac
      - gain46
-     - 46.20473 dB (at least 45.5, at most 46.5)
+     - 46.28494 dB (at least 45.5, at most 46.5)
      - met on the schematic
    * - ac
      - gain60
-     - 60.02788 dB (at least 59.5, at most 60.5)
+     - 60.10039 dB (at least 59.5, at most 60.5)
      - met on the schematic
    * - ac
      - bw46
-     - 14495.35 kHz (at least 500)
+     - 14887.73 kHz (at least 500)
      - met on the schematic
    * - ac
      - bw60
-     - 2142.144 kHz (at least 500)
+     - 2056.653 kHz (at least 500)
      - met on the schematic
    * - noise
      - nf
-     - 5.433078 dB (at most 7)
+     - 4.637052 dB (at most 7)
      - met on the schematic
    * - noise
      - gate_resistance
-     - 0.2026546 ohm (at most 5)
+     - 0.3334876 ohm (at most 5)
      - met on the schematic
    * - noise
      - noise_source_share
      - 0.9999997 (at least 0.999, at most 1.001)
      - met on the schematic
+   * - noise
+     - nf10k
+     - 8.143257 dB (at most 10)
+     - met on the schematic
+   * - noise
+     - nf500k
+     - 4.100819 dB (at most 7)
+     - met on the schematic
+   * - noise
+     - bias_share10k
+     - 1.11908 (at most 1.5)
+     - met on the schematic
    * - thd
      - thd46
-     - -73.105 dB (at most -60)
+     - -74.866 dB (at most -60)
      - met on the schematic
    * - thd
      - thd60
-     - -64.736 dB (at most -50)
+     - -64.013 dB (at most -50)
      - met on the schematic
    * - thd
      - thd_level46
@@ -393,43 +441,43 @@ tt, 1.62 V, 105 C, res and cap typical.
      - met on the schematic
    * - loop
      - pm46
-     - 62.3283 deg (at least 50)
+     - 61.2307 deg (at least 50)
      - met on the schematic
    * - loop
      - pm60
-     - 84.41453 deg (at least 50)
+     - 84.86373 deg (at least 50)
      - met on the schematic
    * - fvf
      - pm_gatebias
-     - 73.6505 deg (at least 50)
+     - 74.0642 deg (at least 50)
      - met on the schematic
    * - fvf
      - gatebias_error
-     - -0.56897 mV (at least -5, at most 5)
+     - -0.5680505 mV (at least -5, at most 5)
      - met on the schematic
    * - fvf
      - gatebias_gain
-     - 35.95782 dB (at least 25)
+     - 35.95892 dB (at least 25)
      - met on the schematic
    * - fvf
      - gatebias_error_high_supply
-     - 1.006332 mV (at least -5, at most 5)
+     - 1.007155 mV (at least -5, at most 5)
      - met on the schematic
    * - fvf
      - pm_gatebias_high_supply
-     - 72.6787 deg (at least 50)
+     - 73.2906 deg (at least 50)
      - met on the schematic
    * - shunt
      - pm_gatebias_shunt
-     - 75.5587 deg (at least 50)
+     - 74.3665 deg (at least 50)
      - met on the schematic
    * - startup
      - startup
-     - 322.5025 us (at most 500)
+     - 51.1841 us (at most 500)
      - met on the schematic
    * - startup
      - switch_junctions
-     - 4.526456 mV (at most 300)
+     - 4.771338 mV (at most 300)
      - met on the schematic
 
 ff_hot_high_supply
@@ -447,51 +495,63 @@ ff, 1.98 V, 105 C, res and cap low.
      - Verdict
    * - function
      - function
-     - 0.7907436 V (at least 0.755, at most 0.848)
+     - 0.7969758 V (at least 0.755, at most 0.848)
      - met on the schematic
    * - function
      - stage1_margin
-     - 119.2111 mV (at least 50)
+     - 118.2278 mV (at least 50)
      - met on the schematic
    * - ac
      - gain46
-     - 46.12163 dB (at least 45.5, at most 46.5)
+     - 46.19426 dB (at least 45.5, at most 46.5)
      - met on the schematic
    * - ac
      - gain60
-     - 59.91584 dB (at least 59.5, at most 60.5)
+     - 59.98422 dB (at least 59.5, at most 60.5)
      - met on the schematic
    * - ac
      - bw46
-     - 15798.26 kHz (at least 500)
+     - 16432.3 kHz (at least 500)
      - met on the schematic
    * - ac
      - bw60
-     - 2471.365 kHz (at least 500)
+     - 2399.906 kHz (at least 500)
      - met on the schematic
    * - noise
      - nf
-     - 5.645885 dB (at most 7)
+     - 4.611057 dB (at most 7)
      - met on the schematic
    * - noise
      - gate_resistance
-     - 0.143918 ohm (at most 5)
+     - 0.2389674 ohm (at most 5)
      - met on the schematic
    * - noise
      - noise_source_share
      - 0.9999997 (at least 0.999, at most 1.001)
      - met on the schematic
+   * - noise
+     - nf10k
+     - 8.242135 dB (at most 10)
+     - met on the schematic
+   * - noise
+     - nf500k
+     - 4.079345 dB (at most 7)
+     - met on the schematic
+   * - noise
+     - bias_share10k
+     - 1.18488 (at most 1.5)
+     - met on the schematic
    * - thd
      - thd46
-     - -63.903 dB (at most -60)
+     - -66.651 dB (at most -60)
      - met on the schematic
    * - thd
      - thd60
-     - -66.013 dB (at most -50)
+     - -67.513 dB (at most -50)
      - met on the schematic
    * - thd
      - thd_level46
-     - 0.7998 V (at least 0.792, at most 0.808)
+     - 0.7999 V (at least 0.792, at most 0.808)
      - met on the schematic
    * - thd
      - thd_level60
@@ -499,41 +559,41 @@ ff, 1.98 V, 105 C, res and cap low.
      - met on the schematic
    * - loop
      - pm46
-     - 62.7086 deg (at least 50)
+     - 61.4051 deg (at least 50)
      - met on the schematic
    * - loop
      - pm60
-     - 84.74794 deg (at least 50)
+     - 85.04148 deg (at least 50)
      - met on the schematic
    * - fvf
      - pm_gatebias
-     - 70.4833 deg (at least 50)
+     - 71.3444 deg (at least 50)
      - met on the schematic
    * - fvf
      - gatebias_error
-     - 0.9397388 mV (at least -5, at most 5)
+     - 0.940532 mV (at least -5, at most 5)
      - met on the schematic
    * - fvf
      - gatebias_gain
-     - 36.48504 dB (at least 25)
+     - 36.48624 dB (at least 25)
      - met on the schematic
    * - fvf
      - gatebias_error_high_supply
-     - 0.9397388 mV (at least -5, at most 5)
+     - 0.940532 mV (at least -5, at most 5)
      - met on the schematic
    * - fvf
      - pm_gatebias_high_supply
-     - 70.4833 deg (at least 50)
+     - 71.3444 deg (at least 50)
      - met on the schematic
    * - shunt
      - pm_gatebias_shunt
-     - 74.9348 deg (at least 50)
+     - 73.6175 deg (at least 50)
      - met on the schematic
    * - startup
      - startup
-     - 277.2031 us (at most 500)
+     - 57.64512 us (at most 500)
      - met on the schematic
    * - startup
      - switch_junctions
-     - 3.303298 mV (at most 300)
+     - 3.392736 mV (at most 300)
      - met on the schematic
