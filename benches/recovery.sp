@@ -16,8 +16,8 @@ xdut VDD 0 IN OUT CAP IBIAS EN RANGE lusir
 * a reset reloads the circuit and costs more than a run of 200 us.
 * CAP's charge is read on the capacitor itself (CAPC, behind the bond and ESR,
 * where a nanosecond edge current shows as a spike), in microvolts on a node
-* near 0.9 V, which the default
-* reltol of 1e-3 would blur by hundreds of microvolts.
+* near 0.9 V, which the default reltol of 1e-3 would blur by hundreds of
+* microvolts.
 .options reltol=1e-5 vntol=1e-7
 
 .control

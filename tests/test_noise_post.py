@@ -1,15 +1,12 @@
 import math
-import os
 import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
 from lusir.measure import BOLTZMANN, noise_generators, read_raw_point
+from post_runs import run_post
 
-ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
 
 RS = 50.0
@@ -67,25 +64,7 @@ def raw_text(entries, frequency=10e3, source_resistance=RS):
 
 
 def run(folder):
-    env = {key: value for key, value in os.environ.items() if key != "PYTHONPATH"}
-    if folder is None:
-        env.pop("SIGNOFF_DIR", None)
-    else:
-        env["SIGNOFF_DIR"] = str(folder)
-    result = subprocess.run(
-        [sys.executable, "benches/noise_post.py"],
-        cwd=ROOT,
-        env=env,
-        capture_output=True,
-        text=True,
-        timeout=60,
-    )
-    figures = {}
-    for line in result.stdout.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            figures[name] = float(value)
-    return result, figures
+    return run_post("benches/noise_post.py", folder, figures_only=False)
 
 
 def test_shares_of_a_hand_made_point(tmp_path):

@@ -1,15 +1,11 @@
 import math
-import os
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from lusir.measure import crossing, settling_time
+from post_runs import run_post
 
-ROOT = Path(__file__).resolve().parents[1]
 
 VDD = 1.8
 OUT_OP = 0.9
@@ -65,24 +61,7 @@ def standard(folder):
 
 
 def run(folder, *arguments):
-    env = {key: value for key, value in os.environ.items() if key != "PYTHONPATH"}
-    if folder is None:
-        env.pop("SIGNOFF_DIR", None)
-    else:
-        env["SIGNOFF_DIR"] = str(folder)
-    result = subprocess.run(
-        [sys.executable, "benches/recovery_post.py", *arguments],
-        cwd=ROOT,
-        env=env,
-        capture_output=True,
-        text=True,
-        timeout=60,
-    )
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return result, figures
+    return run_post("benches/recovery_post.py", folder, *arguments)
 
 
 def test_four_cases(tmp_path):

@@ -1,15 +1,12 @@
 import math
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from lusir.measure import read_wrdata
+from post_runs import run_post
 
-ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
 
 F0 = 100e3
@@ -42,24 +39,7 @@ def record(path, seed, second_db, third_db, amplitude=0.4, t_stop=T_STOP):
 
 
 def run(folder):
-    env = {key: value for key, value in os.environ.items() if key != "PYTHONPATH"}
-    if folder is None:
-        env.pop("SIGNOFF_DIR", None)
-    else:
-        env["SIGNOFF_DIR"] = str(folder)
-    result = subprocess.run(
-        [sys.executable, "benches/thd_post.py"],
-        cwd=ROOT,
-        env=env,
-        capture_output=True,
-        text=True,
-        timeout=60,
-    )
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return result, figures
+    return run_post("benches/thd_post.py", folder)
 
 
 def expected_thd(second_db, third_db):
