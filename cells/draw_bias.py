@@ -383,12 +383,11 @@ for index, (reference, line, series, inner, resistor, length, bypass, middle, ta
 sheet.text(60, Y + 330, "NMOS switches throughout; only the line-side switch (W 2) and, through the resistor, the series\n"
            "switch (W 0.42) touch a held line, so the reference side is wide for speed; gate at VSS and both\n"
            "ends above it while off, so a held line loses charge by junction leakage only")
-sheet.text(860, Y + 330, "bypass: the reference drives each line directly from END (about 40 us after EN) until\n"
-           "HB falls (about 85 us), and after power-up until P2B falls (about 3 ms); see WIN below")
+sheet.text(860, Y + 330, "bypass: the reference drives each line directly from END (about 6 us after EN) until\n"
+           "HB falls (about 45 us), and after power-up until P2B falls (about 3 ms); see WIN below")
 sheet.text(1660, Y + 330, "the NS line has the most capacitance because the sink's gate noise reaches the input\n"
            "directly. The degenerated sink's gate capacitance is bootstrapped by its source in\n"
-           "operation but not while D1 is low at start-up, so the NS filter takes a short resistor\n"
-           "and a large cns")
+           "operation but not while D1 is low at start-up, when the bypass charges it")
 
 # Cascode gate line
 x = 2700
