@@ -38,7 +38,7 @@ overload; they carry nothing at the
 10 mV that KG moves in normal use} 460 290 0 0 0.2 0.2 {}
 T {kn ties KG to N2 from EN rising
 until the bypass window opens (about
-40 us), so the sink starts at its
+6 us), so the sink starts at its
 bias while X settles} 800 290 0 0 0.2 0.2 {}
 T {off state: pulls KG down with
 EN low, so the sink cannot drain
