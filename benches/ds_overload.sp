@@ -49,8 +49,10 @@ foreach kind 0 1 2
     let range_volts = $range*supply
     alter vrange dc = $&range_volts
 
+    * Steps are held to 50 ns: at the default reltol, steps of 1 us misplace
+    * the return to within 10 mV after +20 mV in the 46 dB range.
     let stop = released + 1500e-6
-    tran 0.05u $&stop 0 1u
+    tran 0.05u $&stop 0 0.05u
 
     * A failed meas keeps what the name held, so each name is set first to
     * a value that reads as a failure: no rest level, or no return before
