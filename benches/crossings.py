@@ -1,13 +1,16 @@
 #!/usr/bin/env python3
-"""Run every bench once at each crossing corner and write doc/crossings.rst."""
+"""Run the benches of BENCHES once at each crossing corner and write doc/crossings.rst."""
 
 import re
 import subprocess
 import sys
+import textwrap
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "benches/crossings.toml"
+SIGNOFF_CONFIG = ROOT / "signoff" / "lusir.toml"
 OUTPUT = ROOT / "doc" / "crossings.rst"
 
 CROSSINGS = [
@@ -51,19 +54,28 @@ def figure_of(detail):
     return detail.rsplit(" at ", 1)[0].strip() if detail else ""
 
 
+def listed(names):
+    return ", ".join(names[:-1]) + " and " + names[-1]
+
+
+def introduction():
+    """The heading and the paragraph that says which benches were run and which were not."""
+    signoff_benches = [bench["name"] for bench in tomllib.loads(SIGNOFF_CONFIG.read_text())["bench"]]
+    not_run = [name for name in signoff_benches if name not in BENCHES]
+    text = (
+        f"The {listed(BENCHES)} benches were each run once at each crossing of the "
+        "specification's ranges that the sign-off corners leave out, by ``make crossings`` "
+        "(``signoff sim benches/crossings.toml BENCH --corner NAME --samples 0``) on the "
+        "schematic netlists of the commit that carries this file. The "
+        f"{listed(not_run)} benches of the sign-off were not run at the crossings. The "
+        "verdict is the sign-off command's own, against the specification's limits. "
+        "Mismatch is not run here, and rows set at typical only are left out."
+    )
+    return ["Crossings", "=========", ""] + textwrap.wrap(text, 76, break_on_hyphens=False) + [""]
+
+
 def main():
-    lines = [
-        "Crossings",
-        "=========",
-        "",
-        "Each bench was run once at each crossing of the specification's ranges",
-        "that the sign-off corners leave out, by ``make crossings`` (``signoff sim",
-        "benches/crossings.toml BENCH --corner NAME --samples 0``) on the schematic",
-        "netlists of the commit that carries this file. The verdict is the sign-off",
-        "command's own, against the specification's limits. Mismatch is not run",
-        "here, and rows set at typical only are left out.",
-        "",
-    ]
+    lines = introduction()
     misses = 0
     for corner, words in CROSSINGS:
         lines += [corner, "-" * len(corner), "", words + ".", ""]

@@ -1,12 +1,15 @@
 Crossings
 =========
 
-Each bench was run once at each crossing of the specification's ranges
-that the sign-off corners leave out, by ``make crossings`` (``signoff sim
+The function, ac, noise, thd, loop, fvf, shunt and startup benches were each
+run once at each crossing of the specification's ranges that the sign-off
+corners leave out, by ``make crossings`` (``signoff sim
 benches/crossings.toml BENCH --corner NAME --samples 0``) on the schematic
-netlists of the commit that carries this file. The verdict is the sign-off
-command's own, against the specification's limits. Mismatch is not run
-here, and rows set at typical only are left out.
+netlists of the commit that carries this file. The power, enable, overload,
+psrr, recovery and model benches of the sign-off were not run at the
+crossings. The verdict is the sign-off command's own, against the
+specification's limits. Mismatch is not run here, and rows set at typical
+only are left out.
 
 ss_cold_rc_low
 --------------
