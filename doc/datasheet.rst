@@ -59,7 +59,13 @@ and V_GS from 0 to 1.95 V. The supply range reaches 1.98 V, so at ff_cold and
 at the fast, hot, high-supply crossing every device that sees the whole
 supply (the enable and range inverters, for example) sits 30 mV beyond that
 range, and the figures there come from models used 30 mV outside their
-stated range. The supply range stays as specified.
+stated range. The supply range stays as specified. Through an overload the
+stage-2 sink's drain-gate voltage reads 1.92 V at worst in the 46 dB range at
+the five corners (S), the one range that the overload bench runs. The 1.95 V
+bound fails through an overload in the 60 dB range at ff_cold, and in both
+ranges at 1.98 V with typical or fast transistors at 105 C and with slow
+transistors at -40 C; at ff, 1.98 V, 105 C the sink's drain-gate voltage
+exceeds the supply.
 
 Figures
 -------
@@ -81,7 +87,9 @@ benches, so its DC figures are read from the runs' folders and
 ``doc/datasheet_runs.rst`` still records an older circuit. D1 marks single
 runs of one datasheet bench at tt, ``signoff sim benches/datasheet.toml BENCH
 --corner tt``, on commit d184a5d, whose circuit and benches are those of
-1168755. The sweep (R) is
+1168755. D2 marks the single run of ``signoff sim benches/datasheet.toml
+ds_overload --corner tt`` on commit 1f5cf23, whose circuit is that of 1168755
+and whose overload transients take steps of at most 50 ns. The sweep (R) is
 ``make rs-sweep`` on the same commit, recorded in ``doc/rs_sweep.csv``. Every
 noise figure comes from ngspice's ``.noise``, with the source's share moved
 to 290 K. A row is held at every corner unless its worst corner says
@@ -295,7 +303,7 @@ otherwise, and figures without a limit are not rows.
      - ss_hot
      - extracted
      - S
-   * - stage-2 sink's drain-gate voltage through an overload
+   * - stage-2 sink's drain-gate voltage through an overload, 46 dB range
      - 1.92 V
      - at most 1.95 V
      - ff_cold
@@ -386,17 +394,17 @@ otherwise, and figures without a limit are not rows.
      - extracted
      - D1
    * - overload recovery to 10 mV after 20 mV for 40 us at the input
-     - 265 us (-20 mV), 334 us (+20 mV) in the 46 dB range, 325 us and 255 us in the 60 dB range
+     - 262 us (-20 mV), 250 us (+20 mV) in the 46 dB range, 332 us and 251 us in the 60 dB range
      -
      - tt
      - extracted
-     - D1
+     - D2
    * - overload recovery after +20 mV then -20 mV, 40 us each
      - 192 us (46 dB), 296 us (60 dB)
      -
      - tt
      - extracted
-     - D1
+     - D2
    * - power-up until OUT within 10 mV with 1 uF coupling
      - not run for this circuit (177 ms before the bias rework)
      -
@@ -598,8 +606,11 @@ low, and the lines are then filtered again. OUT is back within 10 mV of its
 operating point 3 to 51 us after EN rises in the 46 dB range and 29 to
 176 us in the 60 dB range, after EN was low for 200 us or 10 ms, and CAP
 departs from its level by at most 0.49 nC (49 uV) on the way (S). The noise
-figures hold once the bypass has ended, about 50 us after EN rises. A system
-that gates LUSIR can use OUT 200 us after EN rises.
+figures hold once the bypass has ended, about 50 us after EN rises. At the
+five corners of the specification's table, a system that gates LUSIR can use
+OUT 200 us after EN rises. With fast NMOS and slow PMOS at 105 C, the 60 dB
+range fails to recover within 200 us after EN has been low for 10 ms, a
+corner that the recovery bench does not run.
 
 After power-up the first enable holds the bypass for about 3 ms while CAP
 charges. IN charges through R_B and the coupling capacitor with a time
@@ -610,10 +621,10 @@ circuit). A smaller coupling capacitor shortens this in proportion and raises
 the low-frequency corner of the input network.
 
 Overload. A 20 mV step at the input drives OUT to a rail and charges CAP
-through the string. At tt OUT is back within 10 mV of its level 265 us after
--20 mV for 40 us and 334 us after +20 mV for 40 us in the 46 dB range, and
-325 us and 255 us in the 60 dB range. After +20 mV and then -20 mV, 40 us
-each, it takes 192 us and 296 us (D1). Times run from the end of the last
+through the string. At tt OUT is back within 10 mV of its level 262 us after
+-20 mV for 40 us and 250 us after +20 mV for 40 us in the 46 dB range, and
+332 us and 251 us in the 60 dB range. After +20 mV and then -20 mV, 40 us
+each, it takes 192 us and 296 us (D2). Times run from the end of the last
 input edge.
 
 Supply. A ripple on VDD reaches OUT 21.2 dB down at 100 kHz in the 60 dB

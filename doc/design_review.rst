@@ -159,7 +159,7 @@ and the changed plan, and worked by hand arithmetic and single-device runs.
      - Back-to-back low-Vt diodes from the gate to N2 bound the swing. They
        carry nothing at the 10 mV that the gate moves in normal use.
      - overload bench, row overload_sink_gate (at most 1.95 V) at every
-       corner
+       corner, 46 dB range only
    * - 19
      - The changed stage's first figures left out the ff_hot corner and the
        60 dB range's THD.
@@ -420,3 +420,10 @@ for the resistor heads and the gate feed as rows 46 to 49.
      - serious
      - Carry the link metal, widen or stack the links, and recentre the gain.
      - ratio46, gain46 and gain46_mismatch once carried
+   * - 50
+     - 60 dB wake-up exceeds 200 us after 10 ms low with fast NMOS, slow PMOS
+       at 105 C; the 1.95 V sink bound fails at 60 dB and 1.98 V crossings,
+       which no bench runs.
+     - moderate
+     - Narrowed claims.
+     - documents

@@ -30,9 +30,11 @@ these lines keeps its charge on its filter capacitor. When EN rises, stage 1
 starts at once from the held lines, switched on its drains and its cascode
 gates, and a bypass joins each line to its reference for a few tens of
 microseconds to set right what the lines lost while EN was low. A second,
-longer bypass charges the lines after power-up. OUT is back within 10 mV of
-its operating point within 200 us of EN rising, even after EN has been low for
-10 ms.
+longer bypass charges the lines after power-up. At the five corners of the
+specification's table, OUT is back within 10 mV of its operating point within
+200 us of EN rising, even after EN has been low for 10 ms. With fast NMOS and
+slow PMOS at 105 C, the 60 dB range fails to recover within 200 us after EN
+has been low for 10 ms, a corner that the recovery bench does not run.
 
 ```
    IBIAS  EN                                         RANGE
@@ -72,7 +74,7 @@ builds (303 x 214 um):
 | OUT | analog output | DC near VDD/2, 0.8 V peak-to-peak |
 | CAP | analog | ground leg of the string, 10 uF to VSS off chip; left open, the loop has unity feedback and oscillates |
 | IBIAS | analog input | 10 uA into the pin |
-| EN | digital input | 1 enables; 0 stops every current and holds CAP, IN and the bias lines; OUT is back within 10 mV within 200 us of EN rising |
+| EN | digital input | 1 enables; 0 stops every current and holds CAP, IN and the bias lines; at the specification's five corners OUT is back within 10 mV within 200 us of EN rising |
 | RANGE | digital input | 1 selects 60 dB, 0 selects 46 dB |
 
 ## Results
@@ -136,7 +138,7 @@ Rows of the project's own, from the same run:
 | noise_source_share | 1.000 | 0.999 to 1.001 | every corner |
 | thd_level46, thd_level60 | 0.7997 V, 0.7989 V | 0.792 to 0.808 V | ff_hot |
 | enable_cap_hold | 0.0047 mV | at most 0.1 mV | ss_cold |
-| overload_sink_gate | 1.92 V | at most 1.95 V | ff_cold |
+| overload_sink_gate (46 dB range) | 1.92 V | at most 1.95 V | ff_cold |
 | pm_gatebias_shunt | 71.5 deg | at least 50 deg | ff_cold |
 | gatebias_error (FVO against VREF) | -0.83 to +1.31 mV | -5 to 5 mV | ff_hot, ff_cold |
 | gatebias_gain | 34.1 dB | at least 25 dB | ff_hot |
@@ -145,12 +147,20 @@ Rows of the project's own, from the same run:
 The CAP charge after 10 ms low at ff_cold is met by 1%. The simulation is
 deterministic, so CI reads the same figure, but the margin is thin.
 
+The overload bench runs the 46 dB range alone. The 1.95 V bound of
+overload_sink_gate, the top of the 1.8 V devices' modelled range, fails
+through an overload in the 60 dB range at ff_cold, and in both ranges at
+1.98 V with typical or fast transistors at 105 C and with slow transistors at
+-40 C; at ff, 1.98 V, 105 C the sink's drain-gate voltage exceeds the supply.
+
 The drawn core has its own configuration, `signoff/lusir_core.toml`, whose
 run in the same CI run ends SIGNOFF PASS: no DRC error in Magic or KLayout, an
 LVS match, an area of 64,735 um2, and the string's ratios on the extracted
 core with the resistor units' contact heads, the link metal and the strap
-metal. Each block's benches were also run once at the crossings of the
-specification's ranges by `make crossings`, which writes `doc/crossings.rst`.
+metal. The function, ac, noise, thd, loop, fvf, shunt and startup benches
+were also run once at the crossings of the specification's ranges by `make
+crossings`, which writes `doc/crossings.rst`; the overload, recovery, enable,
+psrr, power and model benches were not run there.
 
 The dynamic range and the model's agreement come from the `model` bench, a
 Python command that runs lusir_core (extracted), stage 1 with its bias lines
@@ -190,9 +200,9 @@ matplotlib runs the measurement code and its tests.
 | `make layout-png` | writes `doc/lusir_core_layout.png` from the built layout |
 | `make core-netlist` | extracts the drawn core with `signoff extract` and writes `build/layout/lusir_core_heads.spice`, the same netlist with each resistor unit's contact heads, which the sign-off simulates |
 | `make core-metal` | writes `benches/core_metal.spice`, the metal in series with R_G and the metal of M1's gate feed and source, from the sizes in the layout script |
-| `make crossings` | runs every bench once at each crossing corner of `benches/crossings.toml` and writes `doc/crossings.rst`, outside CI |
+| `make crossings` | runs the benches that `doc/crossings.rst` names once at each crossing corner of `benches/crossings.toml` and writes that file, outside CI |
 | `make rs-sweep` | runs `.noise` of the whole amplifier at tt for source resistances of 1 ohm to 10 kohm and the input noise spectrum, and writes `doc/rs_sweep.csv` and `doc/noise_spectrum_tt.csv`, outside CI |
-| `make datasheet-runs` | runs the datasheet benches of `benches/datasheet.toml` (EN recovery against the low time, overload recovery, power-up, supply rejection in both ranges, DC point and spread, pin currents) and writes `doc/datasheet_runs.rst`, outside CI (about 45 minutes, estimated from single runs at tt) |
+| `make datasheet-runs` | runs the datasheet benches of `benches/datasheet.toml` (EN recovery against the low time, overload recovery, power-up, supply rejection in both ranges, DC point and spread, pin currents) and writes `doc/datasheet_runs.rst`, outside CI (several hours: its overload bench alone took 49 minutes in one run at tt on commit 1f5cf23, and runs at five corners) |
 | `make plots` | draws the datasheet's curves into `doc/` from the last `signoff run` and the recorded sweep |
 | `signoff sim signoff/lusir.toml BENCH --corner tt` | runs one bench at one corner while designing (`--schematic` skips the extraction) |
 
