@@ -10,7 +10,6 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "benches/crossings.toml"
-SIGNOFF_CONFIG = ROOT / "signoff" / "lusir.toml"
 OUTPUT = ROOT / "doc" / "crossings.rst"
 
 CROSSINGS = [
@@ -60,7 +59,8 @@ def listed(names):
 
 def introduction():
     """The heading and the paragraph that says which benches were run and which were not."""
-    signoff_benches = [bench["name"] for bench in tomllib.loads(SIGNOFF_CONFIG.read_text())["bench"]]
+    signoff_config = ROOT / tomllib.loads((ROOT / CONFIG).read_text())["include"]
+    signoff_benches = [bench["name"] for bench in tomllib.loads(signoff_config.read_text())["bench"]]
     not_run = [name for name in signoff_benches if name not in BENCHES]
     text = (
         f"The {listed(BENCHES)} benches were each run once at each crossing of the "
