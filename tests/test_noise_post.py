@@ -1,5 +1,6 @@
 import math
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -89,17 +90,31 @@ def test_sum_in_both_orders(tmp_path):
     assert shares[1] == pytest.approx(shares[0], rel=1e-9)
 
 
-def test_ngspice_point(tmp_path):
+@pytest.fixture
+def bias_noise_raw(tmp_path_factory):
+    """The record that ngspice writes from tests/cases/bias_noise.cir."""
+    folder = tmp_path_factory.mktemp("bias_noise")
+    shutil.copy(CASES / "bias_noise.cir", folder)
+    result = subprocess.run(
+        ["ngspice", "-b", "bias_noise.cir"], cwd=folder, capture_output=True, text=True, timeout=60
+    )
+    assert result.returncode == 0, result.stdout + result.stderr
+    raw = folder / "bias_noise.raw"
+    assert raw.is_file(), result.stdout + result.stderr
+    return raw
+
+
+def test_ngspice_point(tmp_path, bias_noise_raw):
     # A 1 kohm shunt in xbias behind the 50 ohm source, at 27 C: (T/T0) Rs/Rb
-    shutil.copy(CASES / "bias_noise.raw", tmp_path / "noise10k.raw")
+    shutil.copy(bias_noise_raw, tmp_path / "noise10k.raw")
     result, figures = run(tmp_path)
 
     assert result.returncode == 0, result.stderr
     assert figures["bias_share10k"] == pytest.approx(300.15 / 290 * 50 / 1000, rel=1e-5)
 
 
-def test_resistor_named_like_a_part_is_a_generator():
-    values = read_raw_point(CASES / "bias_noise.raw")
+def test_resistor_named_like_a_part_is_a_generator(bias_noise_raw):
+    values = read_raw_point(bias_noise_raw)
     assert set(noise_generators(values)) == {"onoise_r.xbias.rs", "onoise_r.xload.rs", "onoise_rsource"}
 
 

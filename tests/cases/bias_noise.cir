@@ -1,5 +1,5 @@
 * 50 ohm source into 1 kohm in xbias and 2 kohm in xload at 10 kHz; ngspice -b bias_noise.cir writes bias_noise.raw
-* run from this folder: ngspice -b bias_noise.cir
+* tests/test_noise_post.py runs it with ngspice -b in a folder of its own
 vsrc src 0 dc 0 ac 1
 rsource src in 50
 xbias in shunt r=1k
