@@ -768,3 +768,27 @@ The wider fit of the string's current (0.7 V about OUT in place of 0.6 V) came
 from the C_K fault: with the sink's drive lost, the model's harmonic balance
 at ff_cold needed 0.35% more current than the fit covered, and the model
 stopped with an error, which the sign-off counts as no catch.
+
+Wake-up and overload outside the benches' conditions
+----------------------------------------------------
+
+Two failures were reported from runs outside the project's benches and were
+not rerun here, so no figure of them is given. With fast NMOS and slow PMOS
+at 105 C, the 60 dB range takes more than 200 us to recover after EN has been
+low for 10 ms. The cause given is that the held PT line drifts while EN is
+low, the bypass window leaves it slightly off its reference, and it then
+relaxes through its filter over milliseconds. The stage-2 sink's drain-gate
+voltage through an overload passes 1.95 V in the 60 dB range at ff_cold and
+in both ranges at 1.98 V at hot tt and ff and at cold ss, because C_K couples
+X's fall into KG while OUT is held at VDD. The recovery bench runs the five
+corners and the overload bench the 46 dB range alone, so no row caught
+either. Not fixed: the README and the datasheet limit their statements to
+what the benches run, and both cases are listed as unmet. A fix belongs to
+the hold and stage-2 work of the next phase.
+
+The ds_overload datasheet bench read 334 us for the recovery after +20 mV in
+the 46 dB range (run D1), with steps of up to 1 us at the default reltol,
+which misplaced the return to within 10 mV. With steps of at most 50 ns it
+reads 250 us, and its other five cases move by 3% or less (datasheet run
+D2). At that step the six cases take 49 minutes at tt, past the sign-off
+command's default of 30, so the bench carries a limit of 120 minutes.

@@ -179,8 +179,12 @@ a copy of the project, each a patch in `tests/faults/`:
 
 What is not met or not built yet stands in `signoff/pending`, which CI
 prints: the supply rejection, missed at three corners after four recorded
-attempts, and the 3 dB noise figure at tt, a stretch row that the run prints
-as missed and that gates nothing. The design's failures and their fixes are
+attempts; the 3 dB noise figure at tt, a stretch row that the run prints as
+missed and that gates nothing; the wake-up and overload cases above that no
+bench runs; the datasheet runs not yet repeated for this circuit; and the
+plan's next phase, not built yet (the 32 dB range, the hold over a camera's
+idle, the four other blocks and the top level drawn, and the servo variant).
+The design's failures and their fixes are
 in `doc/design_notes.rst`, and the review of the plan and its changes in
 `doc/design_review.rst`.
 
